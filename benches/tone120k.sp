@@ -6,26 +6,32 @@
 .include cells/khulp.spice
 .model khulp_seq_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/khulp_seq.vvp"]
 
-* tone starts at a zero crossing when the integrators are released
-.param t_pd   = 1u
-.param t_tone = 25.6u
-.param t_down = 1
-.param clocks = 1e6
-vsens   sens 0 sin({vdd/2} 1 120k {t_tone} 0 0)
+* The tone rises under a 50 us raised cosine from the integrators' release.
+* A step-started tone leaves the 19.3 kHz start-up ring at about -52 dB of
+* the 2.3 mV output 300 us later, the onset at -70 dB by 250 us.
+.param t_pd    = 1u
+.param t_tone  = 25.6u
+.param t_onset = 50u
+.param t_down  = 1
+.param clocks  = 1e6
+bsens   sens 0 v = {vdd/2} + 0.5*(1-cos(pi*min(max(time-t_tone,0),t_onset)/t_onset))
++                * sin(2*pi*120k*max(time-t_tone,0))
 .include benches/filter_fixture.spice
 .csparam tone_start_s = 't_tone'
 
 .control
-save v(adca) v(adcb) v(xdut.rst)
-tran 50n 378u 0 100n uic
+save v(adca) v(adcb) v(xdut.rst) v(xdut.vcm)
+tran 50n 330u 0 100n uic
 meas tran release_s when v(xdut.rst)=1.5 fall=1
 let release_us        = release_s * 1e6
 let tone_start_us     = tone_start_s * 1e6
 let adc_first_hold_us = adc_first_hold_s * 1e6
+let adc_hold_us       = adc_hold_s * 1e6
 echo "release_us = $&release_us"
 echo "tone_start_us = $&tone_start_us"
 echo "adc_first_hold_us = $&adc_first_hold_us"
+echo "adc_hold_us = $&adc_hold_us"
 wrdata held.txt v(adca)-v(adcb)
+wrdata vcm.txt v(xdut.vcm)
 .endc
 .end
-

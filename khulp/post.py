@@ -4,6 +4,7 @@
 """Called by signoff after each run of a filter deck:
 
     python3 -m khulp.post tone --frequency 10e3 --window-us 250 --periods 1 --thd
+    python3 -m khulp.post buffer --frequency 10e3 --window-us 20 --periods 1
     python3 -m khulp.post wake
 """
 
@@ -17,6 +18,13 @@ from khulp import bench, ldi, netlist, settle, tone
 SAMPLE_RATE = 1.0e6
 AMPLITUDE_IN = 1.0          # 2 Vpp sensor tone
 RELEASE_SLIP_US = 0.6       # tone start against the measured integrator release
+P1_END_BEFORE_HOLD_S = 0.25e-6
+
+# node of nodes.txt, column pair, instant against the ADC's hold
+NODES = (("vout_hold", 0, 0.0),
+         ("v3", 1, 0.0),
+         ("v1", 2, -P1_END_BEFORE_HOLD_S),
+         ("v2", 3, 0.0))
 
 
 def held_record(folder, figures):
@@ -27,6 +35,28 @@ def held_record(folder, figures):
     count = int(np.floor((end - first) * SAMPLE_RATE)) + 1
     instants = first + np.arange(count) / SAMPLE_RATE
     return instants, tone.held_samples(data[:, 0], data[:, 1], first, 1 / SAMPLE_RATE, count)
+
+
+def node_thd(folder, figures, frequency, start_time, periods):
+    """THD of vout at the ADC's hold and of each integrator output at the end
+    of its integrating phase, over the judged window, from nodes.txt."""
+    data = bench.waveform(folder / "nodes.txt", columns=2 * len(NODES))
+    hold = bench.figure(figures, "adc_hold_us") * 1e-6
+    for name, column, shift in NODES:
+        time, value = data[:, 2 * column], data[:, 2 * column + 1]
+        first = hold + shift + np.ceil((start_time - hold - shift) * SAMPLE_RATE - 1e-9) / SAMPLE_RATE
+        count = int(round(2 * periods * SAMPLE_RATE / frequency))
+        samples = tone.held_samples(time, value, first, 1 / SAMPLE_RATE, count)
+        bench.say(f"thd_{name}_dbc", tone.window_thd(samples, SAMPLE_RATE, frequency, 0.0, 2 * periods))
+
+
+def vcm_ripple_mv(folder, figures, frequency, start_time, periods):
+    """Amplitude of the tone on vcm at the ADC's read instants, from vcm.txt."""
+    data = bench.waveform(folder / "vcm.txt")
+    count = int(round(2 * periods * SAMPLE_RATE / frequency))
+    samples = tone.held_samples(data[:, 0], data[:, 1], start_time, 1 / SAMPLE_RATE, count)
+    window = tone.coherent_window(samples, SAMPLE_RATE, frequency, 0.0, 2 * periods)
+    return abs(np.fft.rfft(window)[2 * periods]) * 2 / len(window) * 1e3
 
 
 def ldi_gain_db(folder, frequency):
@@ -52,10 +82,16 @@ def tone_figures(arguments):
     ideal = ldi_gain_db(folder, arguments.frequency)
     if arguments.attenuation:
         bench.say("atten_db", -result["gain_db"])
+        bench.say("vcm_ripple_mv", vcm_ripple_mv(folder, figures, arguments.frequency,
+                                                 instants[offset], arguments.periods))
     else:
         bench.say("gain_db", result["gain_db"])
     if arguments.thd:
         bench.say("thd_dbc", result["thd_dbc"])
+        settle_after_hold = (bench.figure(figures, "adc_first_hold_us")
+                             - bench.figure(figures, "adc_hold_us")) * 1e-6
+        node_thd(folder, figures, arguments.frequency, instants[offset] - settle_after_hold,
+                 arguments.periods)
     bench.say("ldi_gain_db", ideal)
     bench.say("ldi_error_db", abs(result["gain_db"] - ideal))
 
@@ -81,6 +117,29 @@ def wake_figures(arguments):
     bench.say("ready_margin_us", ready - settled)
 
 
+def buffer_figures(arguments):
+    """THD of the held samples, of vout at the hold and of the follower's
+    error, over two periods from the window start."""
+    folder = bench.run_folder()
+    figures = bench.printed_figures(folder / "run.log")
+    instants, samples = held_record(folder, figures)
+    start = arguments.window_us * 1e-6
+    offset = int(np.ceil((start - instants[0]) * SAMPLE_RATE - 1e-9))
+    count = int(round(2 * arguments.periods * SAMPLE_RATE / arguments.frequency))
+    bench.say("thd_dbc", tone.window_thd(samples[offset:offset + count], SAMPLE_RATE,
+                                         arguments.frequency, 0.0, 2 * arguments.periods))
+
+    data = bench.waveform(folder / "follower.txt", columns=4)
+    hold = instants[offset] - (bench.figure(figures, "adc_first_hold_us")
+                               - bench.figure(figures, "adc_hold_us")) * 1e-6
+    out = tone.held_samples(data[:, 0], data[:, 1], hold, 1 / SAMPLE_RATE, count)
+    into = tone.held_samples(data[:, 2], data[:, 3], hold, 1 / SAMPLE_RATE, count)
+    bench.say("thd_vout_hold_dbc", tone.window_thd(out, SAMPLE_RATE, arguments.frequency,
+                                                   0.0, 2 * arguments.periods))
+    error = out - into
+    bench.say("error_swing_mv", (np.max(error) - np.min(error)) * 1e3)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="khulp.post")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -90,11 +149,15 @@ def main(argv=None):
     tone_parser.add_argument("--periods", type=int, required=True)
     tone_parser.add_argument("--thd", action="store_true")
     tone_parser.add_argument("--attenuation", action="store_true")
+    buffer_parser = commands.add_parser("buffer")
+    buffer_parser.add_argument("--frequency", type=float, required=True)
+    buffer_parser.add_argument("--window-us", type=float, required=True)
+    buffer_parser.add_argument("--periods", type=int, required=True)
     wake_parser = commands.add_parser("wake")
     wake_parser.add_argument("--tolerance", type=float, default=0.01)
     arguments = parser.parse_args(argv)
     try:
-        {"tone": tone_figures, "wake": wake_figures}[arguments.command](arguments)
+        {"tone": tone_figures, "buffer": buffer_figures, "wake": wake_figures}[arguments.command](arguments)
     except (OSError, ValueError, KeyError, RuntimeError) as error:
         print(f"khulp.post: {error}", file=sys.stderr)
         return 1

@@ -87,3 +87,15 @@ def tone(samples, sample_rate, frequency, start_s, periods, amplitude_in, harmon
         "thd_dbc": 20 * np.log10(max(distortion, 1e-30) / fundamental),
         "window_gain_change_db": abs(gain_first - gain_second),
     }
+
+
+def window_thd(samples, sample_rate, frequency, start_s, periods):
+    """THD (dBc) of one coherent window, with no settling check, for nodes
+    that are read beside the judged samples."""
+    window = coherent_window(samples, sample_rate, frequency, start_s, periods)
+    bins = _bins(window, periods)
+    fundamental = abs(bins[0])
+    if fundamental <= 0:
+        raise ValueError("no tone at the fundamental")
+    distortion = np.sqrt(np.sum(np.abs(bins[1:]) ** 2)) if len(bins) > 1 else 0.0
+    return 20 * np.log10(max(distortion, 1e-30) / fundamental)
