@@ -42,5 +42,18 @@ filter: rtl
 signoff: rtl
 	signoff run signoff/khulp.toml
 
+# ----------------------------------------------------------------------------
+# Kit rules on the layout
+# ----------------------------------------------------------------------------
+.PHONY: rules
+
+RULES_GDS := build/gds/cap_array.gds
+
+# both scripts run before the verdict, so one failure does not hide the other
+rules: $(RULES_GDS)
+	@python3 layout/latchup_rule.py $(RULES_GDS); latchup=$$?; \
+	python3 layout/wide_metal_rule.py $(RULES_GDS); wide=$$?; \
+	test $$latchup -eq 0 && test $$wide -eq 0
+
 clean:
 	rm -rf build
