@@ -7,9 +7,9 @@ VVP      := vvp -n
 RTL      := rtl/khulp_seq.sv
 BUILD    := build/rtl
 
-.PHONY: all rtl test test-rtl test-python filter signoff clean
+.PHONY: all rtl layout layout-png test test-rtl test-python filter signoff clean
 
-all: rtl
+all: rtl layout
 
 # ----------------------------------------------------------------------------
 # Sequencer
@@ -27,6 +27,20 @@ test-rtl: $(BUILD)/khulp_seq_tb.vvp
 
 $(BUILD):
 	mkdir -p $@
+
+# ----------------------------------------------------------------------------
+# Capacitor array layout
+# ----------------------------------------------------------------------------
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+layout: build/gds/cap_array.gds
+
+build/gds/cap_array.gds: layout/cap_array.py
+	$(PYTHON_EXE) layout/cap_array.py $@
+
+layout-png: layout/cap_array.py
+	$(PYTHON_EXE) layout/cap_array.py build/gds/cap_array.gds doc/cap_array.png
 
 # ----------------------------------------------------------------------------
 # Tests and runs
