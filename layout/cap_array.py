@@ -304,7 +304,7 @@ for (number, purpose), colour in COLOURS.items():
     index = layout.find_layer(number, purpose)
     if index is None:
         continue
-    for polygon in pya.Region(top.begin_shapes_rec(index)).merged().each():
+    for polygon in pya.Region(top.begin_shapes_rec(index)).each():
         shape = polygon.bbox()
         x1 = int((shape.left - box.left) * layout.dbu * SCALE)
         x2 = int((shape.right - box.left) * layout.dbu * SCALE)
