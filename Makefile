@@ -7,7 +7,7 @@ VVP      := vvp -n
 RTL      := rtl/khulp_seq.sv
 BUILD    := build/rtl
 
-.PHONY: all rtl layout layout-png test test-rtl test-python filter signoff clean
+.PHONY: all rtl layout layout-png test test-rtl test-python filter signoff clean rules
 
 all: rtl layout
 
@@ -45,7 +45,7 @@ layout-png: layout/cap_array.py
 # ----------------------------------------------------------------------------
 # Tests and runs
 # ----------------------------------------------------------------------------
-test: test-python test-rtl
+test: test-python test-rtl rules
 
 test-python:
 	python3 -m pytest -q tests
@@ -59,8 +59,6 @@ signoff: rtl
 # ----------------------------------------------------------------------------
 # Kit rules on the layout
 # ----------------------------------------------------------------------------
-.PHONY: rules
-
 RULES_GDS := build/gds/cap_array.gds
 
 # both scripts run before the verdict, so one failure does not hide the other

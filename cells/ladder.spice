@@ -62,12 +62,11 @@ xs3dm  l3d  vcm  p2 p2b vdda vss tgate
 * ----------------------------------------------------------------------------
 * Estimated wire loads
 * ----------------------------------------------------------------------------
+* The array's own wiring comes with its extraction. These are the switch
+* and amplifier connections outside it.
 xwvg1  vg1 vss cparasitic c=15f    $ summing node, short
 xwvg2  vg2 vss cparasitic c=15f
 xwvg3  vg3 vss cparasitic c=15f
-xwv1   v1  vss cparasitic c=60f    $ outputs cross the array
-xwv2   v2  vss cparasitic c=60f
-xwv3   v3  vss cparasitic c=60f
 xwr1   r1  vss cparasitic c=20f    $ shared right plates
 xwr2   r2  vss cparasitic c=20f
 xwr3   r3  vss cparasitic c=20f

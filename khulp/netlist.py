@@ -133,3 +133,23 @@ def array_capacitors(path, subckt="cap_array"):
     if not capacitors:
         raise ValueError(f"subcircuit {subckt} has no plate ports")
     return capacitors
+
+
+def require_extracted(path, subckt="cap_array"):
+    """Fails unless the array in the netlist is an extraction: one device per
+    unit and wiring capacitance, where the schematic has multiplied units and
+    no wiring."""
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"netlist not found: {path}")
+    _, body = subcircuit(path.read_text(errors="replace"), subckt)
+    wiring = 0
+    for line in body:
+        words = line.lower().split()
+        if words[0].startswith("c"):
+            wiring += 1
+        elif "cap_cmim" in words and _parameters(words[1:]).get("m", 1.0) != 1.0:
+            raise ValueError(f"{path.name} holds the schematic array ({line.split()[0]} has m)")
+    if wiring == 0:
+        raise ValueError(f"{path.name} holds an array with no wiring capacitance, not an extraction")
+    return wiring

@@ -20,72 +20,17 @@ osdi {pdk}/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
 osdi {pdk}/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi
 """
 
-# ----------------------------------------------------------------------------
-# Decks
-# ----------------------------------------------------------------------------
-OTA_DECK = """* integrator OTA noise, charge-transfer configuration
-.include {header}
-.include {cells}
-vsup   vdda 0 {{vdd}}
-vcm    cm   0 {{vdd/2}} ac 1
-ibias  ib   0 10u
-xota   cm inn out ib vdda 0 ota
-xci    inn out cap_cmim w=11.495u l=11.495u m=32
-xcs    inn 0   cap_cmim w=11.495u l=11.495u m=3
-xload  out 0   cap_cmim w=11.495u l=11.495u m=6
-* DC path only: 1 Gohm puts the loop's DC pole below 25 Hz
-rdc    out inn 1g
-.noise v(out) vcm dec 20 1 1g
-.control
-run
-setplot noise1
-wrdata ota_noise.txt onoise_spectrum inoise_spectrum
-.endc
-.end
-"""
-
-BUFFER_DECK = """* output buffer noise, follower into the ADC sample capacitor
-.include {header}
-.include {cells}
-vsup   vdda 0 {{vdd}}
-vin    in   0 {{vdd/2}} ac 1
-ibias  ib   0 10u
-xbuf   in out out ib vdda 0 buffer
-xcs    out 0 cap_cmim w=36.35u l=36.35u
-.noise v(out) vin dec 20 1 1g
-.control
-run
-setplot noise1
-wrdata buffer_noise.txt onoise_spectrum
-.endc
-.end
-"""
-
-VCM_DECK = """* analog ground noise, divider, filter and vcm buffer
-.include {header}
-.include {cells}
-vsup   vdda 0 {{vdd}} ac 1
-ven    en   0 {{vdd}}
-venb   enb  0 0
-ibias  ib   0 10u
-xref   vref en enb vdda 0 vcm_ref
-xbuf   vref vcm vcm ib vdda 0 buffer
-xdec   vcm 0 cap_cmim w=57.5u l=57.5u
-.noise v(vcm) vsup dec 20 1 1g
-.control
-run
-setplot noise1
-wrdata vcm_noise.txt onoise_spectrum
-.endc
-.end
-"""
+DECKS = Path(__file__).resolve().parents[1] / "benches"
 
 
-def run_deck(folder, name, text):
+def run_deck(folder, name, values):
+    text = (DECKS / f"{name}.sp").read_text()
+    for key, value in values.items():
+        text = text.replace(f"@{key}@", str(value))
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
-                            text=True, timeout=600)
+                            text=True)
     (folder / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "error" in (result.stdout + result.stderr).lower():
         raise RuntimeError(f"ngspice failed on {name}, see {name}.log")
@@ -111,9 +56,8 @@ def main():
     (folder / ".spiceinit").write_text(SPICEINIT.format(pdk=pdk))
     values = {"header": header, "cells": cells}
 
-    run_deck(folder, "ota_noise", OTA_DECK.format(**values))
-    run_deck(folder, "buffer_noise", BUFFER_DECK.format(**values))
-    run_deck(folder, "vcm_noise", VCM_DECK.format(**values))
+    for name in ("noise_ota", "noise_buffer", "noise_vcm"):
+        run_deck(folder, name, values)
     capacitors = netlist.array_capacitors(cells)
 
     # branch kT/C
@@ -149,6 +93,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (OSError, ValueError, KeyError, RuntimeError, subprocess.TimeoutExpired) as error:
+    except (OSError, ValueError, KeyError, RuntimeError) as error:
         print(f"khulp.noise_bench: {error}", file=sys.stderr)
         sys.exit(1)

@@ -6,6 +6,7 @@
     python3 -m khulp.post tone --frequency 10e3 --window-us 250 --periods 1 --thd
     python3 -m khulp.post buffer --frequency 10e3 --window-us 20 --periods 1
     python3 -m khulp.post wake
+    python3 -m khulp.post array
 """
 
 import argparse
@@ -60,6 +61,7 @@ def vcm_ripple_mv(folder, figures, frequency, start_time, periods):
 
 
 def ldi_gain_db(folder, frequency):
+    netlist.require_extracted(folder / "cells.spice")
     capacitors = netlist.array_capacitors(folder / "cells.spice")
     return float(ldi.gain_db(frequency, capacitors)[0])
 
@@ -98,6 +100,7 @@ def tone_figures(arguments):
 
 def wake_figures(arguments):
     folder = bench.run_folder()
+    netlist.require_extracted(folder / "cells.spice")
     figures = bench.printed_figures(folder / "run.log")
     released = bench.figure(figures, "pd_release_us")
     ready = bench.figure(figures, "ready_rise_us")
@@ -140,6 +143,12 @@ def buffer_figures(arguments):
     bench.say("error_swing_mv", (np.max(error) - np.min(error)) * 1e3)
 
 
+def array_figures(arguments):
+    """Refuses a run on the schematic array; prints the extracted wiring count."""
+    folder = bench.run_folder()
+    bench.say("array_wiring_caps", netlist.require_extracted(folder / "cells.spice"))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="khulp.post")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -154,10 +163,12 @@ def main(argv=None):
     buffer_parser.add_argument("--window-us", type=float, required=True)
     buffer_parser.add_argument("--periods", type=int, required=True)
     wake_parser = commands.add_parser("wake")
+    commands.add_parser("array")
     wake_parser.add_argument("--tolerance", type=float, default=0.01)
     arguments = parser.parse_args(argv)
     try:
-        {"tone": tone_figures, "buffer": buffer_figures, "wake": wake_figures}[arguments.command](arguments)
+        {"tone": tone_figures, "buffer": buffer_figures, "wake": wake_figures,
+         "array": array_figures}[arguments.command](arguments)
     except (OSError, ValueError, KeyError, RuntimeError) as error:
         print(f"khulp.post: {error}", file=sys.stderr)
         return 1

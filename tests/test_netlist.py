@@ -59,3 +59,44 @@ def test_missing_subcircuit_fails(tmp_path):
     path.write_text(".subckt ota a b c\n.ends ota\n")
     with pytest.raises(ValueError, match="no subcircuit"):
         netlist.array_capacitors(path)
+
+
+def extracted_array(path, units=None):
+    """An array in the form of an extraction: one device per unit, wiring."""
+    units = dict(ldi.NOMINAL_UNITS) if units is None else units
+    ports = " ".join(f"{name}_t {name}_b" for name in units) + " vss"
+    lines = [f".subckt cap_array {ports}"]
+    for name, count in units.items():
+        lines += [f"X{name}{k} {name}_t {name}_b cap_cmim l=11.495u w=11.495u"
+                  for k in range(count)]
+    lines += ["Cw0 c1in_b c1in_t 1e-15", "Cw1 ci1_t vss 2e-15", ".ends cap_array"]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_extracted_array_is_accepted(tmp_path):
+    path = extracted_array(tmp_path / "cells.spice")
+    assert netlist.require_extracted(path) == 2
+    capacitors = netlist.array_capacitors(path)
+    assert capacitors["ci2"] / capacitors["c2b"] == pytest.approx(32, rel=1e-9)
+    assert capacitors["c1in"] - capacitors["c1d"] == pytest.approx(1e-15, rel=1e-6)
+
+
+def test_schematic_array_is_refused():
+    with pytest.raises(ValueError, match="schematic"):
+        netlist.require_extracted(ROOT / "cells" / "cap_array.spice")
+    with pytest.raises(ValueError, match="schematic"):
+        netlist.require_extracted(CASES / "cap_array_parasitic.spice")
+
+
+def test_array_without_wiring_is_refused(tmp_path):
+    path = extracted_array(tmp_path / "cells.spice")
+    path.write_text("\n".join(line for line in path.read_text().splitlines()
+                              if not line.startswith("Cw")) + "\n")
+    with pytest.raises(ValueError, match="no wiring"):
+        netlist.require_extracted(path)
+
+
+def test_missing_netlist_is_refused(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        netlist.require_extracted(tmp_path / "cells.spice")
