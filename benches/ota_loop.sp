@@ -25,6 +25,11 @@ xnb4   ibias4 nref    0       0      sg13_hv_nmos w=4u l=2u
 * CI is one 32-unit plate, the load 6 units, the right plates 3 units behind
 * their switch. The inductor closes the loop at DC only, and vset places the
 * output at vcm + vset.
+* The sign-off options hang 10 Gohm on every node, which outweighs CI below
+* about 10 Hz and would otherwise set the 1 Hz loop gain. An ideal divider of
+* 0.86, the lowest feedback factor of the integrators, drives the virtual
+* ground through rdc instead. Its corner lies near 5 kHz, far below the
+* unity-gain frequency, so the phase margin is unchanged.
 rcm1   vmid   vcm1    1k
 x1     vcm1   inn1    o1      ibias1 vdda   0      ota
 vi1    out1   o1      dc 0 ac 0
@@ -37,6 +42,9 @@ xcs1b  rp1    vcm1    cap_cmim w=11.495u l=11.495u
 xcs1c  rp1    vcm1    cap_cmim w=11.495u l=11.495u
 lfb1   out1   nd1     1e12
 vset1  nd1    inn1    0
+vref1  nr1    vmid    0
+edc1   ndc1   vmid    out1    nr1    0.86
+rdc1   ndc1   inn1    5meg
 
 * ----------------------------------------------------------------------------
 * Reset configuration
@@ -50,7 +58,7 @@ xcl2   out2   0       cap_cmim w=28.15u  l=28.15u
 xrs2   out2   inn2    on      onb    vdda   0      tgate
 
 * ----------------------------------------------------------------------------
-* Integrating configuration at 0.4 V and 2.6 V output
+* Integrating configuration at vcm - 1.05 V and vcm + 1.05 V output
 * ----------------------------------------------------------------------------
 rcm3   vmid   vcm3    1k
 x3     vcm3   inn3    o3      ibias3 vdda   0      ota
@@ -63,7 +71,10 @@ xcs3a  rp3    vcm3    cap_cmim w=11.495u l=11.495u
 xcs3b  rp3    vcm3    cap_cmim w=11.495u l=11.495u
 xcs3c  rp3    vcm3    cap_cmim w=11.495u l=11.495u
 lfb3   out3   nd3     1e12
-vset3  nd3    inn3    {0.4-vdd/2}
+vset3  nd3    inn3    -1.05
+vref3  nr3    vmid    -1.05
+edc3   ndc3   vmid    out3    nr3    0.86
+rdc3   ndc3   inn3    5meg
 
 rcm4   vmid   vcm4    1k
 x4     vcm4   inn4    o4      ibias4 vdda   0      ota
@@ -76,7 +87,10 @@ xcs4a  rp4    vcm4    cap_cmim w=11.495u l=11.495u
 xcs4b  rp4    vcm4    cap_cmim w=11.495u l=11.495u
 xcs4c  rp4    vcm4    cap_cmim w=11.495u l=11.495u
 lfb4   out4   nd4     1e12
-vset4  nd4    inn4    {2.6-vdd/2}
+vset4  nd4    inn4    1.05
+vref4  nr4    vmid    1.05
+edc4   ndc4   vmid    out4    nr4    0.86
+rdc4   ndc4   inn4    5meg
 
 * ----------------------------------------------------------------------------
 * Loop gain by Tian's method
@@ -122,7 +136,7 @@ let ugf_reset_mhz = ugf2/1e6
 let gain_mid      = db(loop1[0])
 let gain_low      = db(loop3[0])
 let gain_high     = db(loop4[0])
-let gain_db       = min(gain_low, gain_high)
+let gain_db       = min(gain_mid, min(gain_low, gain_high))
 echo "pm_deg = $&pm_deg"
 echo "pm_integrate_deg = $&pm1"
 echo "pm_reset_deg = $&pm2"

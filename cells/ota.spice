@@ -28,7 +28,11 @@ xp2   f2    inn   tail  vdda  sg13_hv_pmos w=200u l=1.2u ng=20  $ matches xp1
 xn1   f1    vbn   vss   vss   sg13_hv_nmos w=192u l=6u   ng=16  $ 12.8 uA sink, 6.3 uA left for the cascode, long for flicker
 xn2   f2    vbn   vss   vss   sg13_hv_nmos w=192u l=6u   ng=16  $ matches xn1
 xn3   nl    vbnc  f1    vss   sg13_hv_nmos w=48u  l=1.2u ng=4   $ wide for 0.14 V Vdsat at 0.4 V output, l for gds at 2.4 V Vds
-xn4   out   vbnc  f2    vss   sg13_hv_nmos w=48u  l=1.2u ng=4   $ matches xn3
+xn4   c2    vbnc  f2    vss   sg13_hv_nmos w=48u  l=1.2u ng=4   $ matches xn3
+* The hv NMOS cascode loses most of its output resistance to impact
+* ionization once its Vds passes about 2 V, so xn5 is stacked above xn4 and
+* takes up the drop at high output. Below mid-supply it is in triode.
+xn5   out   vbp   c2    vss   sg13_hv_nmos w=12u  l=0.45u ng=2   $ small for the pm, under 2 mV drop in triode
 xp3   nl    ibias p1    vdda  sg13_hv_pmos w=36u  l=1.2u ng=4   $ wide for 0.15 V Vdsat at 2.6 V output
 xp4   out   ibias p2    vdda  sg13_hv_pmos w=36u  l=1.2u ng=4   $ matches xp3
 xp5   p1    nl    vdda  vdda  sg13_hv_pmos w=60u  l=1.5u ng=6   $ low-voltage mirror, l traded between flicker and the nl pole
