@@ -7,7 +7,7 @@ VVP      := vvp -n
 RTL      := rtl/khulp_seq.sv
 BUILD    := build/rtl
 
-.PHONY: all rtl layout layout-png test test-rtl test-python filter signoff clean rules
+.PHONY: all rtl layout layout-png test test-rtl test-python filter signoff crossings clean rules
 
 all: rtl layout
 
@@ -66,6 +66,20 @@ rules: $(RULES_GDS)
 	@python3 layout/latchup_rule.py $(RULES_GDS); latchup=$$?; \
 	python3 layout/wide_metal_rule.py $(RULES_GDS); wide=$$?; \
 	test $$latchup -eq 0 && test $$wide -eq 0
+
+# ----------------------------------------------------------------------------
+# Crossings of the ranges, outside CI
+# ----------------------------------------------------------------------------
+CROSSINGS        := ss_cold_high ss_hot_low ff_hot_low ff_cold_high ss_passive_bcs ff_passive_wcs
+CROSSING_BENCHES := ota_loop buffer_loop buffer_kick startup vcm_z phases active
+
+crossings: $(addprefix crossing-,$(CROSSING_BENCHES))
+
+crossing-%: all
+	@mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do \
+	    signoff sim crossings/khulp_crossings.toml $* --corner $$corner; \
+	done > build/crossings/$*.log 2>&1; grep -E "^$*|^row" build/crossings/$*.log
 
 clean:
 	rm -rf build
