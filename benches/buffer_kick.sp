@@ -7,7 +7,13 @@
 * ----------------------------------------------------------------------------
 vdd     vdda 0 {vdd}
 ibias   p4   0 10u
-vsig    ins  0 sin({vdd/2} 1 10k 0 0)
+* The input moves like v3: a 10 kHz sine stepped once per clock period,
+* ramped over the first 200 ns of p1 and held through p2.
+.param tclk = 0.5u
+.param tp1  = 0.13u
+bsig    ins  0 v = {vdd/2} + sin(2*pi*10k*tclk*floor((time-tp1)/tclk))
++              + (sin(2*pi*10k*tclk*(floor((time-tp1)/tclk)+1)) - sin(2*pi*10k*tclk*floor((time-tp1)/tclk)))
++              * min(((time-tp1)/tclk - floor((time-tp1)/tclk))/0.4, 1)
 rsig    ins  in 1k
 xbo     in out out p4 vdda 0 buffer
 xwire   out 0 cparasitic c=50f                           $ route to the ADC
