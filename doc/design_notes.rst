@@ -2,9 +2,10 @@
 KHULP Design Notes
 =====================
 
-Each note records a failure met while the first transistor cut was built,
-with its cause and the fix that was kept. Figures name the run that made
-them.
+Each note records a failure met while the filter was built and its corners
+closed, with its cause and the fix that was kept. Figures name the run that
+made them. The OTA and the capacitor array have notes of their own (KHULP
+OTA Notes, KHULP Capacitor Array Notes).
 
 1. Whole filter
 ===============
@@ -125,3 +126,47 @@ lines for the output buffer).
 * A pd edge in the same time step as a clk edge gives a zero-width gclk
   pulse in the logic simulation. The testbench judges gated pulses 100 ps
   after they start.
+
+3. Corners and cost
+===================
+
+3.1 The ADC window
+------------------
+The first bench ADC tracked for a whole clock period that started and ended
+in p2, so its 2 pF kick reached v3 while integrator 2's coupling branch
+sampled it. The whole sign-off run of 24 Dec (00:21 to 01:40 UTC) read
+-42.6 dBc at ``tt``. The sampling window is now part of the macro's
+interface: reset from 0 to 25 ns after a rising clock edge, track from
+50 ns to 490 ns, bottom plate opened 5 ns before the track switch, one
+conversion for every second edge. The kick then lands while integrator 3
+integrates, ahead of every branch that samples v3. The bench switch was
+made twice as wide (about 5 kohm at mid-supply), so 2 pF settles to 0.01%
+in well under the 440 ns track. The run with the new window is given in
+section 3.6.
+
+3.2 Simulator settings
+----------------------
+The 40 us ``active`` deck at ``tt`` took 185 s of CPU with the landed
+settings (reltol 1e-4, gear), 105 s with chgtol 1e-13 and abstol 1e-11
+added, 98 s with reltol 3e-4 and trapezoidal integration, and 66 s with
+both (``signoff sim`` runs of 24 Dec, one thread each). Every run with
+reltol 3e-4 stopped with "timestep too small" somewhere between 3 and 76 us
+in the 10 kHz deck, gear or trapezoidal alike, always at the start of p2
+and on the bench reference mirror (node ``mcug``). These bench changes did
+not remove it: a ramped reference current, a 10 pF, an ideal or no gate
+capacitor, 100 kohm between the two gates, 1 pF and 1 kohm between the
+mirror output and the pin, a resistor in place of the current source, and
+a buffered gate, after which the trouble moved to the mirror output. The
+stall is therefore kept out by reltol 1e-4, with chgtol 1e-13 and abstol
+1e-11, which ran the 10 kHz deck at ``slow`` through 90 us where reltol 3e-4
+stopped at 61 us. The ramped reference current stays, because without it
+the reference forces 10 uA into a mirror whose supply is still rising and
+the run stopped at 0.12 us.
+
+3.3 Thin devices in the phase generator
+---------------------------------------
+Ten devices of the phase generator were 0.15 or 0.2 um wide, below the
+kit's 0.30 um minimum for sg13_hv devices. Each was made 0.30 um wide with
+its length raised in proportion (for example 0.15/3 um became 0.3/6 um).
+``phases`` then reads a non-overlap of 18.3, 19.5 and 17.0 ns and an early
+lead of 7.2, 7.0 and 7.1 ns at ``tt``, ``slow`` and ``fast``.
