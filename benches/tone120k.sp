@@ -8,7 +8,7 @@
 
 * The tone rises under a 50 us raised cosine from the integrators' release.
 * A step-started tone leaves the 19.3 kHz start-up ring at about -52 dB of
-* the 2.3 mV output 300 us later, the onset at -70 dB by 250 us.
+* the 2.3 mV output 300 us later, the onset at -77 dB by 280 us.
 .param t_pd    = 1u
 .param t_tone  = 25.6u
 .param t_onset = 50u
@@ -21,7 +21,7 @@ bsens   sens 0 v = {vdd/2} + 0.5*(1-cos(pi*min(max(time-t_tone,0),t_onset)/t_ons
 
 .control
 save v(adca) v(adcb) v(xdut.rst) v(xdut.vcm)
-tran 50n 330u 0 100n uic
+tran 50n 358u 0 100n uic
 meas tran release_s when v(xdut.rst)=1.5 fall=1
 let release_us        = release_s * 1e6
 let tone_start_us     = tone_start_s * 1e6
