@@ -35,6 +35,6 @@ xn4   c2    vbnc  f2    vss   sg13_hv_nmos w=48u  l=1.2u ng=4   $ matches xn3
 xn5   out   vbp   c2    vss   sg13_hv_nmos w=12u  l=0.45u ng=2   $ small for the pm, under 2 mV drop in triode
 xp3   nl    ibias p1    vdda  sg13_hv_pmos w=36u  l=1.2u ng=4   $ wide for 0.15 V Vdsat at 2.6 V output
 xp4   out   ibias p2    vdda  sg13_hv_pmos w=36u  l=1.2u ng=4   $ matches xp3
-xp5   p1    nl    vdda  vdda  sg13_hv_pmos w=60u  l=1.5u ng=6   $ low-voltage mirror, l traded between flicker and the nl pole
-xp6   p2    nl    vdda  vdda  sg13_hv_pmos w=60u  l=1.5u ng=6   $ matches xp5
+xp5   p1    nl    vdda  vdda  sg13_hv_pmos w=36u  l=1.2u ng=6   $ low-voltage mirror, short and narrow for the nl pole, 43 um2 for flicker
+xp6   p2    nl    vdda  vdda  sg13_hv_pmos w=36u  l=1.2u ng=6   $ matches xp5
 .ends ota
