@@ -50,6 +50,6 @@ let adc_first_hold_us = adc_first_hold_s * 1e6
 echo "adc_hold_us = $&adc_hold_us"
 echo "adc_first_hold_us = $&adc_first_hold_us"
 wrdata held.txt v(adca)-v(adcb)
-wrdata follower.txt v(out) v(in)
+wrdata follower.txt v(out) v(in) v(adca)
 .endc
 .end

@@ -5,7 +5,7 @@ KHULP Design Notes
 Each note records a failure met while the filter was built and its corners
 closed, with its cause and the fix that was kept. Figures name the run that
 made them. The OTA and the capacitor array have notes of their own (KHULP
-OTA Notes, KHULP Capacitor Array Notes).
+OTA Notes, and KHULP integrator capacitor array, layout).
 
 1. Whole filter
 ===============

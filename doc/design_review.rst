@@ -6,7 +6,9 @@ The plan was reviewed before design work by reviewers who had only the
 specification, the locked rows and the plan. Each finding below was shown
 by a worked case and the plan was changed to carry the fix. The table names
 the test or run of this repository that covers each finding. Findings 11
-and 12 come from a second reading of the plan and the specification.
+and 12 come from a second reading of the plan and the specification, and
+findings 13 to 18 from a review of the first transistor cut, whose long
+benches were rerun with node saves.
 
 1. Findings
 ===========
@@ -111,8 +113,9 @@ following table.
      - The ldi figures read the capacitors of ``cells.spice`` in the run
        folder and fail without it.
      - ``tests/test_netlist.py`` (one unit 2% large, parallel wiring
-       capacitance, missing and garbled files). The layout fault is not
-       built yet (listed as open).
+       capacitance, missing and garbled files). The array's planted layout
+       fault (a feed across ci1's top plates) is caught by its own
+       ``top_stray`` row.
    * - 11
      - The output buffer's complementary input hands over from one pair's
        offset to the other's within every cycle. An 8 mV difference gives
@@ -127,8 +130,70 @@ following table.
        array, so a routing capacitance across a branch would not reach the
        gain rows.
      - medium
-     - Not built yet. Once the array is drawn, its layout key makes signoff
-       simulate the extracted netlist in every bench that lists
-       ``cap_array``, and the ldi and model ratios are read from that
-       netlist. A run that finds the schematic array must then fail.
-     - Listed as open in ``signoff/pending``.
+     - The array is drawn and extracted, and its layout key makes every
+       filter bench simulate the extracted netlist. The estimated wire loads
+       that stood for the array's own wiring are gone from the ladder. Every
+       filter post refuses a run folder whose array has multiplied units or
+       no wiring capacitance.
+     - ``tests/test_netlist.py`` (an extraction-form array is accepted, the
+       schematic array and one without wiring are refused), every filter
+       bench (``array_wiring_caps`` printed by ``pd`` and ``active``).
+   * - 13
+     - The bench ADC tracked for a whole clock period that started and ended
+       in p2, so its 2 pF kick reached v3 while integrator 2's branch sampled
+       it: -42.6, -40.5 and -47.9 dBc at ``tt``, ``slow`` and ``fast``.
+     - high
+     - The ADC window is part of the macro's interface: reset 0 to 25 ns,
+       track 50 to 490 ns after a rising clock edge, bottom plate opened
+       5 ns before the track switch, one conversion for every second edge.
+       The 120 kHz tone rises under a 50 us raised cosine.
+     - ``thd10k`` and ``tone120k`` at every corner, against the whole run of
+       24 Dec 00:21 UTC with the old window (KHULP Design Notes, section
+       3.1).
+   * - 14
+     - With the new window, v3 was clean but the held samples read
+       -66.4 dBc at ``slow``. The distortion arises between v3 and the held
+       sample.
+     - high
+     - The bench switch is twice as wide (about 5 kohm). ``thd10k`` prints
+       the THD of vout at the hold and of each integrator output beside the
+       held samples, so the node where distortion arises is named in every
+       run.
+     - Bench ``buffer_kick`` (the buffer alone, 2 pF kick at 1 MHz, input
+       stepped like v3) with the project's row ``buffer_recovery`` at every
+       corner; ``thd10k`` node prints; ``thd_10k_stretch``.
+   * - 15
+     - ``ota_loop`` read a DC loop gain of 45 to 64 dB against the 66 dB
+       budget and no row judged it. Most of the shortfall was the bench: the
+       10 Gohm node shunts of the configuration set the 1 Hz reading. The
+       rest was impact ionization in the output NMOS cascode at ``fast`` and
+       vcm + 1.05 V.
+     - medium
+     - The bench closes the DC loop through a 0.86 divider, so the shunts no
+       longer load it. A device stacked above the output cascode takes up
+       its drain voltage (KHULP OTA Notes).
+     - The project's row ``ota_gain`` (at least 66 dB over vcm and
+       vcm +- 1.05 V) at every corner.
+   * - 16
+     - The phase generator used sg13_hv devices 0.15 and 0.2 um wide, below
+       the kit's 0.30 um minimum.
+     - medium
+     - Each is 0.30 um wide with its length raised in proportion.
+     - ``phases`` at every corner (rows ``phase_nonoverlap`` and
+       ``phase_early``).
+   * - 17
+     - The whole sign-off run took 79 min on 8 cores.
+     - high
+     - Looser simulator settings were tried and dropped, because every one
+       of them stopped some 10 kHz run with "timestep too small" at the
+       start of p2 (KHULP Design Notes, section 3.2). The 120 kHz run is
+       shorter (358 us from 378 us) and the array adds few elements. The
+       cost is listed as open.
+     - The CI run's wall time in the README.
+   * - 18
+     - Unpinned Python packages, a note that gave the node shunts as
+       100 Gohm, and noise decks held as Python strings.
+     - low
+     - Packages pinned, the note says 10 Gohm, and the three noise decks
+       are files in ``benches/`` that ``khulp.noise_bench`` fills in.
+     - ``.ci/run`` on a clean clone.

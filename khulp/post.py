@@ -132,7 +132,7 @@ def buffer_figures(arguments):
     bench.say("thd_dbc", tone.window_thd(samples[offset:offset + count], SAMPLE_RATE,
                                          arguments.frequency, 0.0, 2 * arguments.periods))
 
-    data = bench.waveform(folder / "follower.txt", columns=4)
+    data = bench.waveform(folder / "follower.txt", columns=6)
     hold = instants[offset] - (bench.figure(figures, "adc_first_hold_us")
                                - bench.figure(figures, "adc_hold_us")) * 1e-6
     out = tone.held_samples(data[:, 0], data[:, 1], hold, 1 / SAMPLE_RATE, count)
@@ -141,6 +141,12 @@ def buffer_figures(arguments):
                                                    0.0, 2 * arguments.periods))
     error = out - into
     bench.say("error_swing_mv", (np.max(error) - np.min(error)) * 1e3)
+
+    # the bench switch: settling of the 2 pF at the hold, then its own error
+    plate = tone.held_samples(data[:, 4], data[:, 5], hold, 1 / SAMPLE_RATE, count)
+    bench.say("adc_settle_mv", np.max(np.abs(out - plate)) * 1e3)
+    switch = samples[offset:offset + count] - out
+    bench.say("adc_error_swing_mv", (np.max(switch) - np.min(switch)) * 1e3)
 
 
 def array_figures(arguments):
