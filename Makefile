@@ -31,6 +31,7 @@ $(BUILD):
 # ----------------------------------------------------------------------------
 # Capacitor array layout
 # ----------------------------------------------------------------------------
+PYTHON_EXE   ?= /opt/eda/bin/python3
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 

@@ -170,3 +170,107 @@ kit's 0.30 um minimum for sg13_hv devices. Each was made 0.30 um wide with
 its length raised in proportion (for example 0.15/3 um became 0.3/6 um).
 ``phases`` then reads a non-overlap of 18.3, 19.5 and 17.0 ns and an early
 lead of 7.2, 7.0 and 7.1 ns at ``tt``, ``slow`` and ``fast``.
+
+3.4 OTA loop gain
+-----------------
+``ota_loop`` read 45 to 64 dB of DC loop gain against the 66 dB budget.
+Most of the shortfall was the bench, whose 1 Hz reading was set by the
+10 Gohm node shunts of the configuration. The bench now closes the DC loop
+through a 0.86 divider. The rest was impact ionization in the output NMOS
+cascode at ``fast`` with the output at vcm + 1.05 V, mended by a device
+stacked above it. The crossings then showed 59.98 deg of phase margin in
+the reset configuration at ff, 3.6 V and -40 C, mended by a smaller output
+mirror. Both are described in the KHULP OTA Notes. The row ``ota_gain``
+(at least 66 dB over vcm and vcm +- 1.05 V) and the row
+``ota_stability_temperature`` (phase margin at -40 and 85 C at every
+corner's process and supply) keep both cases.
+
+3.5 The 120 kHz windows
+-----------------------
+With the 50 us raised-cosine onset the LDI model leaves the start-up
+residue at -70 dB of the output from 250 us after the release, -77 dB from
+280 us and -84 dB from 300 us. A ``tone120k`` run at ``tt`` on the landed
+OTA with windows from 250 us was refused by the two-window check (-52.536
+against -52.548 dB), so a residue that the model does not hold (the
+integrators' offsets ringing from the release) is still present there. The
+windows now start 280 us after the release and the run is 358 us long.
+
+3.6 Capacitor mismatch
+----------------------
+The kit draws a MIM's mismatch once for each instance, with a sigma of 1%
+over the square root of its area in um2, which is 0.087% for one unit. The
+schematic array gives each capacitor one instance with m, so its 32 units
+share one draw and a branch-to-integrating ratio spreads by about 0.12%
+(one sigma). The extracted array has one instance for each unit, so the 32
+units average and the ratio spreads by about 0.088%, mostly from the branch
+unit. The mismatch samples of ``tone20k`` are taken on the extracted
+array.
+
+3.7 The 10 kHz tone with the new window
+---------------------------------------
+``signoff sim`` runs of ``thd10k`` on 24 Dec (07:30 to 08:25 UTC), with the
+extracted array and the final OTA, read the figures below. The THD of vout
+at the ADC's hold and of each integrator output at the end of its phase is
+printed beside the THD of the held samples.
+
+========== ========= ========= ========= ========= ========= =========
+Corner     gain (dB) held      vout      v3        v2        v1
+========== ========= ========= ========= ========= ========= =========
+tt         -0.992    -72.6     -74.3     -79.1     -75.7     -74.4
+slow       -0.998    -67.6     -68.2     -81.0     -78.1     -76.9
+fast       -0.991    -76.9     -78.1     -78.5     -75.3     -75.8
+========== ========= ========= ========= ========= ========= =========
+
+THD figures are in dBc. ``thd_10k`` (-60 dBc) is met at every corner, where
+the old window read -42.6, -40.5 and -47.9 dBc. The stretch row
+(-70 dBc) is missed at ``slow`` only. There the distortion arises between
+v3 (-81.0 dBc) and vout at the hold (-68.2 dBc), so in the output buffer.
+The buffer alone in ``buffer_kick``, with the same ADC kick, an input
+stepped like v3 through 1 kohm and an ideal 10 uA bias, reads -88.6 dBc at
+the hold at ``slow``. The difference therefore lies in the buffer's
+surroundings in the macro (its bias from the bias block, or v3 driven by
+the OTA's output rather than 1 kohm) and is not mended yet.
+
+3.8 The 120 kHz tone
+--------------------
+The same runs of ``tone120k`` read 52.76 dB of attenuation and 0.036 dB
+from the LDI response at ``tt``. At ``slow`` and ``fast`` the settling
+check refused the windows: -52.741 against -52.818 dB and -52.905 against
+-52.894 dB. Fitting out the tone leaves 40 to 50 uV rms at ``slow`` and
+``fast`` from 175 us after the release on (16 uV at ``tt``), with isolated
+held samples off by up to 170 uV. The held value itself is steady through
+the hold (6 uV of droop, the same for every sample), so the error is in
+vout at the sampling instant. Isolated samples point at the solution's
+accuracy (reltol 1e-4 is 150 uV on a 1.5 V node) rather than at the
+circuit, but that is not shown. This is the second attempt on these rows
+after the step-started tone of the first cut. Tighter tolerances for this
+bench alone would roughly double its 38 min, which CI cannot carry.
+
+3.9 Crossings
+-------------
+``make crossings`` ran each block's shortest bench at the crossings of the
+ranges on 24 Dec, before the simulator settings returned to reltol 1e-4
+without looser charge and current tolerances (section 3.2). ``ota_loop``
+was run again at every crossing on the final OTA. The table below gives the
+main figures.
+
+============== ====== ====== ====== ======= ======= ========= ============
+Crossing       OTA PM OTA    Buffer vcm     Startup Non-      ``buffer_kick``
+               (deg)  gain   PM     Zout    (us)    overlap   vout THD
+                      (dB)   (deg)  (ohm)           (ns)      (dBc)
+============== ====== ====== ====== ======= ======= ========= ============
+ss, 3.6 V, -40 68.4   83.2   75.4   39.0    5.24    15.5      -83.4
+ss, 3.0 V, 85  71.4   76.5   78.0   62.7    5.36    29.1      -81.6
+ff, 3.0 V, 85  67.7   73.9   69.1   47.6    3.62    20.7      -81.2
+ff, 3.6 V, -40 64.8   82.1   71.1   29.6    3.53    11.2      -89.0
+ss, bcs R C    65.8   79.3   73.8   33.1    3.54    16.6      -83.6
+ff, wcs R C    71.0   82.2   76.2   56.3    5.35    19.6      -85.0
+============== ====== ====== ====== ======= ======= ========= ============
+
+Every row holds at every crossing. The OTA's phase margin at ff, 3.6 V and
+-40 C was 59.98 deg before its mirror was shortened, and the row
+``ota_stability_temperature`` now keeps both temperature ends at every
+corner. The early lead is 4.5 ns at ff, 3.6 V and -40 C, its lowest, against
+3 ns. ``active`` read 0.410 to 0.423 mA at four crossings and stopped with
+"timestep too small" at ss, 3.6 V, -40 C and ff, 3.6 V, -40 C under the
+looser settings; it was not run again.

@@ -29,83 +29,110 @@ macro is inverting (vout - vcm = -H(z) (vin - vcm)).
 
 ## 1. Results
 
-The figures below come from one whole `signoff run` in `.ci/run` on a
-fresh clone (CI run of 24 Dec 2026, 00:21 to 01:40 UTC), on the schematic
-netlists, since no layout is drawn yet. Each names its bench and corner.
-The dynamic range is an estimate from `.noise` and sampled kT/C, because
+The figures below come from single-bench `signoff sim` runs of 24 Dec
+2026 on this design (the whole-filter runs from 07:30 to 08:25 UTC), with
+the capacitor array simulated from its extracted layout and every other
+block as schematic with estimated wire loads. Figures marked (first cut)
+come from the whole sign-off run of 24 Dec 00:21 UTC on the first
+transistor cut and have not been taken again on this design outside CI. The
+dynamic range is an estimate from `.noise` and sampled kT/C, because
 ngspice has no periodic noise analysis.
 
-| Figure | Value | Limit | Bench, corner | Netlist |
-|---|---|---|---|---|
-| Gain, 2 Vpp 10 kHz tone | -1.045 (tt), -1.117 (slow), -1.051 (fast) dB | -1.6 to -0.4 dB | thd10k | schematic |
-| Gain, 2 Vpp 20 kHz tone | -1.259 (tt), -1.291 (slow), -1.284 (fast) dB | -1.6 to -0.4 dB | tone20k | schematic |
-| Gain, 20 kHz, 3 mismatch samples | -1.238 to -1.272 dB | -1.6 to -0.4 dB | tone20k, tt | schematic |
-| Attenuation at 120 kHz | 56.5 dB (slow); tt and fast refused by the settling check (about 59.6 and 60.7 dB) | at least 40 dB | tone120k | schematic |
-| THD, 2 Vpp 10 kHz through 1 kohm | -42.6 (tt), -40.5 (slow), -47.9 (fast) dBc, unmet | at most -60 dBc | thd10k | schematic |
-| LDI response against transistors, 10 / 20 kHz | 0.12 / 0.13 dB worst (slow) | at most 0.3 dB | thd10k, tone20k | schematic |
-| LDI response against transistors, 120 kHz | 3.68 dB (slow), unmet | at most 0.3 dB | tone120k | schematic |
-| Ready after power-down release | 200.6 us | at most 250 us | wake, all corners | schematic |
-| Ready after 1% settling | 53.0 us worst (slow) | at least 0 | wake | schematic |
-| Power-down current, clock stopped | 0.314 uA | at most 1 uA | pd, fast | schematic |
-| Active current | 0.416 mA | at most 0.7 mA | active, tt | schematic |
-| Dynamic range (estimate) | 74.9 (tt), 76.0 (slow), 74.0 (fast) dB | at least 72 dB | noise | schematic |
-| OTA phase margin | 63.0 deg worst (fast) | at least 60 deg | ota_loop | schematic |
-| Buffer phase margin | 68.3 deg worst (fast) | at least 60 deg | buffer_loop | schematic |
-| Bias and vcm start-up to 1% | 5.25 us worst (slow) | at most 20 us | startup | schematic |
-| vcm output impedance, 10 to 200 kHz | 46.9 ohm worst (fast) | at most 100 ohm (own row) | vcm_z | schematic |
-| Phase non-overlap | 14.2 ns worst (fast) | at least 10 ns (own row) | phases | schematic |
+| Figure | tt | slow | fast | Limit | Bench |
+|---|---|---|---|---|---|
+| Gain, 2 Vpp 10 kHz (dB) | -0.992 | -0.998 | -0.991 | -1.6 to -0.4 | thd10k |
+| THD, 2 Vpp 10 kHz through 1 kohm (dBc) | -72.6 | -67.6 | -76.9 | at most -60 (stretch -70) | thd10k |
+| LDI response against transistors, 10 kHz (dB) | 0.004 | 0.003 | 0.005 | at most 0.3 | thd10k |
+| Gain, 2 Vpp 20 kHz (dB) | -1.259 (first cut) | -1.194 | -1.284 (first cut) | -1.6 to -0.4 | tone20k |
+| LDI response against transistors, 20 kHz (dB) | 0.13 worst (first cut) | 0.017 | | at most 0.3 | tone20k |
+| Attenuation at 120 kHz (dB) | 52.76 | refused by the settling check | refused by the settling check | at least 40 | tone120k |
+| LDI response against transistors, 120 kHz (dB) | 0.036 | refused | refused | at most 0.3 | tone120k |
+| 120 kHz ripple on vcm (mV) | 0.068 | | | | tone120k |
+| Ready after power-down release (us) | 200.6 (first cut) | 200.6 | 200.6 (first cut) | at most 250 | wake |
+| Ready after 1% settling (us) | | 51.8 | | at least 0 | wake |
+| Active current (mA) | 0.417 | | | at most 0.7 | active |
+| Power-down current (uA) | | | 0.314 (first cut) | at most 1 | pd |
+| Dynamic range, estimate (dB) | 74.79 | 75.92 | 73.89 | at least 72 | noise |
+| OTA phase margin (deg) | 68.5 | 68.9 | 68.1 | at least 60 | ota_loop |
+| OTA DC loop gain, vcm +- 1.05 V (dB) | 81.6 | 80.3 | 78.1 | at least 66 (own row) | ota_loop |
+| OTA settling to 0.01% (ns) | 144.3 | 143.7 | 140.9 | at most 200 (own row) | ota_settle |
+| Buffer THD at the ADC's hold (dBc) | -87.7 | -88.6 | -92.9 | at most -70 (own row) | buffer_kick |
+| Bench ADC settling at the hold (uV) | 3.4 | 4.8 | 2.4 | at most 200 (own row) | buffer_kick |
+| Phase non-overlap (ns) | 18.3 | 19.5 | 17.0 | at least 10 (own row) | phases |
+| Early lead (ns) | 7.2 | 7.0 | 7.1 | at least 3 (own row) | phases |
+| Array ratio error (%) | 0.089 | 0.081 | 0.098 | at most 0.5 (own row) | cap_array matrix, extracted |
+| Array top-plate stray (fF) | 2.30 | 2.30 | 2.30 | at most 3 (own row) | cap_array matrix, extracted |
 
+The capacitor array passes the kit's DRC deck and LVS, and its planted
+layout fault (a feed across ci1's top plates) is caught by the stray row.
 Rows that are not met yet, or not built, are listed with their reason in
 `signoff/pending`, which CI prints.
 
 ## 2. Use
 
-Set up the tools and Python packages, then build:
+Set up the tools and Python packages, then build the sequencer and the
+capacitor array's layout:
 
     python3 -m pip install -r requirements.txt && make all
 
+Run the tests (Python measurements, the sequencer testbench and the
+project's own kit-rule scripts on the drawn array):
+
+    make test
+
 Run the whole filter at the typical corner (2 Vpp 10 kHz tone, gain and
-THD, about 50 min of CPU):
+THD):
 
     make filter
 
-Run the tests (Python measurements and the sequencer testbench):
+Other targets: `make layout-png` draws doc/cap_array.png from the layout,
+and `make crossings` runs each block's shortest bench at the crossings of
+the supply, temperature and passive ranges (outside CI, logs in
+build/crossings/).
 
-    make test
+The bench ADC samples vout in the macro's sampling window, which the ADC
+must keep: reset to mid-supply from 0 to 25 ns after a rising clock edge,
+track from 50 ns to 490 ns, bottom plate opened 5 ns before the track
+switch, one conversion for every second rising edge. The kick of the 2 pF
+then lands while integrator 3 integrates, ahead of every branch that
+samples v3.
 
 ## 3. Sign-off
 
 The project needs the `signoff` tool. `signoff run signoff/khulp.toml`
 runs every bench at the typical, slow and fast corners and holds each figure
 to the specification, whose rows are the locked file
-`signoff/khulp.limits.toml`. Only a last line of SIGNOFF PASS is signed
-off. SIGNOFF OPEN means that everything that failed is listed in
-`signoff/pending`. `.ci/run` installs what it uses, builds, runs the tests
-and runs `signoff run` on every configuration in `signoff/`.
+`signoff/khulp.limits.toml`, and to the project's own rows. The capacitor
+array is simulated from its extracted layout in every filter bench; the
+other blocks are schematics with estimated wire loads.
+`signoff run signoff/cap_array.toml` signs off the drawn array (DRC, LVS,
+extraction, its own ratio and stray rows and its planted layout fault).
+Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed is listed in `signoff/pending`. `.ci/run` installs
+what it uses, builds, runs the tests and runs `signoff run` on every
+configuration in `signoff/`.
 
 ## 4. Simulation cost
 
-The whole-filter benches dominate the run. One clock period of the whole
-filter costs about 3.2 s of CPU at `tt` and at `slow` (about 820 time
-points of about 240 PSP devices), measured as the difference between runs
-of 21.6 us and 31.6 us, which hold 18.7 switching periods (these two runs
-had the bench ADC's earlier timing, late in p2). The table gives
-the time of each run in the same CI run, in which eight runs shared eight
+The whole-filter benches dominate the run. With reltol 1e-4 and gear
+integration one clock period costs about 3.2 s of CPU (about 240 PSP
+devices and 560 to 820 time points a period). Looser settings ran 1.8 to
+2.8 times faster but stopped some 10 kHz runs with "timestep too small" at
+the start of p2, so they are not used (KHULP Design Notes, section 3.2).
+The runs of 24 Dec took the CPU times below, eight runs sharing eight
 cores.
 
-| Bench | Simulated | Time per run |
+| Bench | Simulated | CPU per run |
 |---|---|---|
-| thd10k | 478 us | 49 to 50 min |
-| tone120k | 378 us | 36 to 37 min |
-| tone20k | 300 us | 31 min (6 runs with mismatch) |
-| wake | 300 us | 29 min |
-| active, pd, phases | 40 to 50 us | 0.7 to 2 min |
-| ota_loop, buffer_loop, startup, vcm_z, buffer_thd, noise | short | under 5 s |
+| thd10k | 478 us | 51 to 53 min |
+| tone120k | 358 us | 37 to 38 min |
+| tone20k | 300 us | 33 min |
+| wake | 300 us | 32 min |
+| active, pd, phases | 40 to 50 us | 1 to 3 min |
+| ota_loop, ota_settle, buffer_loop, buffer_kick, startup, vcm_z, buffer_thd, noise | short | under 25 s |
 
-The whole `signoff run` took 79 min on 8 cores and 530 CPU-minutes, with
-.ci/run's installs and tests about 1 min more. That fits the 120-minute CI
-limit on 8 cores but not on 2, and the cost per period is listed in
-`signoff/pending` to be cut.
+The whole sign-off run is about 80 min on 8 cores, over the 60 min budget,
+and is listed as open in `signoff/pending`.
 
 ## 5. Layout of the repository
 
@@ -113,8 +140,10 @@ limit on 8 cores but not on 2, and the cost per period is listed in
 |---|---|
 | cells/ | one hand-written SPICE subcircuit per block; ladder.spice and khulp.spice are the levels above |
 | rtl/ | wake-up sequencer and its testbench |
-| benches/ | ngspice decks, one per bench |
+| layout/ | the capacitor array's layout script and the project's own kit-rule scripts |
+| benches/ | ngspice decks, one per bench, and the noise decks that khulp.noise_bench fills in |
 | khulp/ | Python measurements (LDI response, tones, settling, noise) |
-| tests/ | known-answer tests, with inputs in tests/cases |
-| signoff/ | sign-off configuration, locked limits and open items |
-| doc/ | design review findings and design notes |
+| tests/ | known-answer tests, with inputs in tests/cases and fault patches in tests/faults |
+| signoff/ | sign-off configurations, locked limits and open items |
+| crossings/ | the configuration of the crossings runs (not run in CI) |
+| doc/ | design review findings, design notes, OTA and array notes, the array's picture |
