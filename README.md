@@ -29,35 +29,43 @@ macro is inverting (vout - vcm = -H(z) (vin - vcm)).
 
 ## 1. Results
 
-The figures below come from single-bench `signoff sim` runs of 24 Dec
-2026 on this design (the whole-filter runs from 07:30 to 08:25 UTC), with
-the capacitor array simulated from its extracted layout and every other
-block as schematic with estimated wire loads. Figures marked (first cut)
-come from the whole sign-off run of 24 Dec 00:21 UTC on the first
-transistor cut and have not been taken again on this design outside CI. The
-dynamic range is an estimate from `.noise` and sampled kT/C, because
-ngspice has no periodic noise analysis.
+The figures below come from one whole `.ci/run` on a fresh clone with an
+empty HOME (24 Dec 2026, 09:08 to 10:41 UTC, 93 min on 8 cores, ending
+SIGNOFF PASS for the array and SIGNOFF OPEN for the macro). The capacitor
+array is simulated from its extracted layout in every filter bench; every
+other block is a schematic with estimated wire loads. The dynamic range is
+an estimate from `.noise` and sampled kT/C, because ngspice has no periodic
+noise analysis. The 120 kHz figure at tt and the 10 kHz node prints come
+from the single-bench `signoff sim` runs of 07:30 to 08:25 UTC on the same
+design.
 
 | Figure | tt | slow | fast | Limit | Bench |
 |---|---|---|---|---|---|
-| Gain, 2 Vpp 10 kHz (dB) | -0.992 | -0.998 | -0.991 | -1.6 to -0.4 | thd10k |
+| Gain, 2 Vpp 10 kHz (dB) | -0.992 | -0.998 | -0.990 | -1.6 to -0.4 | thd10k |
 | THD, 2 Vpp 10 kHz through 1 kohm (dBc) | -72.6 | -67.6 | -76.9 | at most -60 (stretch -70) | thd10k |
 | LDI response against transistors, 10 kHz (dB) | 0.004 | 0.003 | 0.005 | at most 0.3 | thd10k |
-| Gain, 2 Vpp 20 kHz (dB) | -1.259 (first cut) | -1.194 | -1.284 (first cut) | -1.6 to -0.4 | tone20k |
-| LDI response against transistors, 20 kHz (dB) | 0.13 worst (first cut) | 0.017 | | at most 0.3 | tone20k |
+| Gain, 2 Vpp 20 kHz (dB) | -1.191 | -1.194 | -1.196 | -1.6 to -0.4 | tone20k |
+| Gain, 20 kHz, 3 mismatch samples at tt (dB) | -1.213 to -1.187 | | | -1.6 to -0.4 | tone20k |
+| LDI response against transistors, 20 kHz (dB) | 0.015 | 0.017 | 0.020 | at most 0.3 | tone20k |
 | Attenuation at 120 kHz (dB) | 52.76 | refused by the settling check | refused by the settling check | at least 40 | tone120k |
 | LDI response against transistors, 120 kHz (dB) | 0.036 | refused | refused | at most 0.3 | tone120k |
 | 120 kHz ripple on vcm (mV) | 0.068 | | | | tone120k |
-| Ready after power-down release (us) | 200.6 (first cut) | 200.6 | 200.6 (first cut) | at most 250 | wake |
-| Ready after 1% settling (us) | | 51.8 | | at least 0 | wake |
+| Ready after power-down release (us) | 200.6 | 200.6 | 200.6 | at most 250 | wake |
+| Ready after 1% settling (us) | 51.8 | 51.8 | 51.8 | at least 0 | wake |
 | Active current (mA) | 0.417 | | | at most 0.7 | active |
-| Power-down current (uA) | | | 0.314 (first cut) | at most 1 | pd |
+| Power-down current (uA) | | | 0.268 | at most 1 | pd |
 | Dynamic range, estimate (dB) | 74.79 | 75.92 | 73.89 | at least 72 | noise |
 | OTA phase margin (deg) | 68.5 | 68.9 | 68.1 | at least 60 | ota_loop |
+| OTA phase margin at -40 and 85 C (deg) | | | 64.8 worst | at least 60 (own row) | ota_loop |
 | OTA DC loop gain, vcm +- 1.05 V (dB) | 81.6 | 80.3 | 78.1 | at least 66 (own row) | ota_loop |
-| OTA settling to 0.01% (ns) | 144.3 | 143.7 | 140.9 | at most 200 (own row) | ota_settle |
+| OTA settling to 0.01% (ns) | 144.4 | 143.9 | 140.9 | at most 200 (own row) | ota_settle |
+| Buffer phase margin (deg) | 74.5 | 78.9 | 68.3 | at least 60 | buffer_loop |
 | Buffer THD at the ADC's hold (dBc) | -87.7 | -88.6 | -92.9 | at most -70 (own row) | buffer_kick |
 | Bench ADC settling at the hold (uV) | 3.4 | 4.8 | 2.4 | at most 200 (own row) | buffer_kick |
+| Follower THD, 3 mismatch samples (dBc) | -83.0 worst | | | at most -60 (own row) | buffer_thd |
+| Bias and vcm start-up to 1% (us) | 4.39 | 5.25 | 3.61 | at most 20 | startup |
+| vcm output impedance, 10 to 200 kHz (ohm) | 43.6 | 39.7 | 46.9 | at most 100 (own row) | vcm_z |
+| vcm recovery after a kick (ns) | 70.5 | 61.8 | 76.3 | at most 200 (own row) | vcm_z |
 | Phase non-overlap (ns) | 18.3 | 19.5 | 17.0 | at least 10 (own row) | phases |
 | Early lead (ns) | 7.2 | 7.0 | 7.1 | at least 3 (own row) | phases |
 | Array ratio error (%) | 0.089 | 0.081 | 0.098 | at most 0.5 (own row) | cap_array matrix, extracted |
@@ -131,8 +139,9 @@ cores.
 | active, pd, phases | 40 to 50 us | 1 to 3 min |
 | ota_loop, ota_settle, buffer_loop, buffer_kick, startup, vcm_z, buffer_thd, noise | short | under 25 s |
 
-The whole sign-off run is about 80 min on 8 cores, over the 60 min budget,
-and is listed as open in `signoff/pending`.
+The whole `.ci/run` took 93 min on 8 cores (5589 s), over the 60 min
+budget and inside the 120 min CI limit; it is listed as open in
+`signoff/pending`. On 2 cores it would not fit.
 
 ## 5. Layout of the repository
 
