@@ -38,6 +38,12 @@ def held_record(folder, figures):
     return instants, tone.held_samples(data[:, 0], data[:, 1], first, 1 / SAMPLE_RATE, count)
 
 
+def hold_instant(figures, read_instant):
+    """The ADC's hold instant for a held value read at read_instant."""
+    return read_instant - (bench.figure(figures, "adc_first_hold_us")
+                           - bench.figure(figures, "adc_hold_us")) * 1e-6
+
+
 def node_thd(folder, figures, frequency, start_time, periods):
     """THD of vout at the ADC's hold and of each integrator output at the end
     of its integrating phase, over the judged window, from nodes.txt."""
@@ -51,7 +57,7 @@ def node_thd(folder, figures, frequency, start_time, periods):
         bench.say(f"thd_{name}_dbc", tone.window_thd(samples, SAMPLE_RATE, frequency, 0.0, 2 * periods))
 
 
-def vcm_ripple_mv(folder, figures, frequency, start_time, periods):
+def vcm_ripple_mv(folder, frequency, start_time, periods):
     """Amplitude of the tone on vcm at the ADC's read instants, from vcm.txt."""
     data = bench.waveform(folder / "vcm.txt")
     count = int(round(2 * periods * SAMPLE_RATE / frequency))
@@ -84,15 +90,13 @@ def tone_figures(arguments):
     ideal = ldi_gain_db(folder, arguments.frequency)
     if arguments.attenuation:
         bench.say("atten_db", -result["gain_db"])
-        bench.say("vcm_ripple_mv", vcm_ripple_mv(folder, figures, arguments.frequency,
+        bench.say("vcm_ripple_mv", vcm_ripple_mv(folder, arguments.frequency,
                                                  instants[offset], arguments.periods))
     else:
         bench.say("gain_db", result["gain_db"])
     if arguments.thd:
         bench.say("thd_dbc", result["thd_dbc"])
-        settle_after_hold = (bench.figure(figures, "adc_first_hold_us")
-                             - bench.figure(figures, "adc_hold_us")) * 1e-6
-        node_thd(folder, figures, arguments.frequency, instants[offset] - settle_after_hold,
+        node_thd(folder, figures, arguments.frequency, hold_instant(figures, instants[offset]),
                  arguments.periods)
     bench.say("ldi_gain_db", ideal)
     bench.say("ldi_error_db", abs(result["gain_db"] - ideal))
@@ -133,8 +137,7 @@ def buffer_figures(arguments):
                                          arguments.frequency, 0.0, 2 * arguments.periods))
 
     data = bench.waveform(folder / "follower.txt", columns=6)
-    hold = instants[offset] - (bench.figure(figures, "adc_first_hold_us")
-                               - bench.figure(figures, "adc_hold_us")) * 1e-6
+    hold = hold_instant(figures, instants[offset])
     out = tone.held_samples(data[:, 0], data[:, 1], hold, 1 / SAMPLE_RATE, count)
     into = tone.held_samples(data[:, 2], data[:, 3], hold, 1 / SAMPLE_RATE, count)
     bench.say("thd_vout_hold_dbc", tone.window_thd(out, SAMPLE_RATE, arguments.frequency,

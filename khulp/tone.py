@@ -38,6 +38,11 @@ def _bins(window, cycles):
     return np.array([spectrum[cycles * h] for h in range(1, top + 1)])
 
 
+def _thd_dbc(bins):
+    distortion = np.sqrt(np.sum(np.abs(bins[1:]) ** 2)) if len(bins) > 1 else 0.0
+    return 20 * np.log10(max(distortion, 1e-30) / abs(bins[0]))
+
+
 def coherent_window(samples, sample_rate, frequency, start_s, periods):
     """Slice of whole periods with a whole number of samples."""
     count = periods * sample_rate / frequency
@@ -81,10 +86,9 @@ def tone(samples, sample_rate, frequency, start_s, periods, amplitude_in, harmon
         if harmonics:
             detail += f", harmonics change {20 * np.log10(max(harmonic_change, 1e-30)):.1f} dBc"
         raise NotSettled(f"windows disagree: {detail}")
-    distortion = np.sqrt(np.sum(np.abs(bins[1:]) ** 2)) if len(bins) > 1 else 0.0
     return {
         "gain_db": 20 * np.log10(fundamental / amplitude_in),
-        "thd_dbc": 20 * np.log10(max(distortion, 1e-30) / fundamental),
+        "thd_dbc": _thd_dbc(bins),
         "window_gain_change_db": abs(gain_first - gain_second),
     }
 
@@ -92,10 +96,7 @@ def tone(samples, sample_rate, frequency, start_s, periods, amplitude_in, harmon
 def window_thd(samples, sample_rate, frequency, start_s, periods):
     """THD (dBc) of one coherent window, with no settling check, for nodes
     that are read beside the judged samples."""
-    window = coherent_window(samples, sample_rate, frequency, start_s, periods)
-    bins = _bins(window, periods)
-    fundamental = abs(bins[0])
-    if fundamental <= 0:
+    bins = _bins(coherent_window(samples, sample_rate, frequency, start_s, periods), periods)
+    if abs(bins[0]) <= 0:
         raise ValueError("no tone at the fundamental")
-    distortion = np.sqrt(np.sum(np.abs(bins[1:]) ** 2)) if len(bins) > 1 else 0.0
-    return 20 * np.log10(max(distortion, 1e-30) / fundamental)
+    return _thd_dbc(bins)

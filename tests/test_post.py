@@ -40,13 +40,13 @@ def test_vcm_ripple_reads_its_amplitude(tmp_path):
     time = np.arange(0, 120e-6, 10e-9)
     ripple = 1.65 + 0.5e-3 * np.sin(2 * np.pi * 120e3 * time) + 0.2e-3
     waveform(tmp_path / "vcm.txt", time, ripple)
-    value = post.vcm_ripple_mv(tmp_path, {}, 120e3, 10e-6, 3)
+    value = post.vcm_ripple_mv(tmp_path, 120e3, 10e-6, 3)
     assert value == pytest.approx(0.5, rel=1e-3)
 
 
 def test_vcm_ripple_needs_its_waveform(tmp_path):
     with pytest.raises(FileNotFoundError):
-        post.vcm_ripple_mv(tmp_path, {}, 120e3, 10e-6, 3)
+        post.vcm_ripple_mv(tmp_path, 120e3, 10e-6, 3)
 
 
 def test_buffer_figures_locate_a_switch_error(tmp_path, monkeypatch, capsys):
