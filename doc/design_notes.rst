@@ -163,6 +163,28 @@ stopped at 61 us. The ramped reference current stays, because without it
 the reference forces 10 uA into a mirror whose supply is still rising and
 the run stopped at 0.12 us.
 
+A third attempt on the cost, on 24 Dec in the afternoon, ran the first
+100 us of the 10 kHz deck at ``slow`` (one thread each, the CI run's
+netlist). reltol 1e-4 with gear took 525 s; trtol 20 gave the same time
+points. reltol 3e-4 with gear took 233 s and stopped with "timestep too
+small" at 69.38 us, reported on ``mcug``, and so did the same with itl4 100,
+and with chgtol 1e-13 and abstol 1e-11 added (147 s). At that instant the
+phase generator's node ``a2`` stands at 1.24 V, charging into the threshold
+of its restoring inverter at the start of p2, and nothing else moves.
+reltol 3e-4 with trapezoidal integration ran the whole 100 us in 279 s, its
+held samples within 231 uV rms (606 uV at most) of the reference; with
+chgtol and abstol added it stopped at 3.46 us. Runs to 75 us with gmin
+1e-11, vntol 1e-5, rshunt 1e9, reltol 2e-4, or an ideal 10 uA into the iref
+pin in place of the bench mirror all passed 69.38 us, so a change moves
+the stall rather than removing it, as the earlier runs had shown at other
+instants. The time points gather in the few nanoseconds after each clock
+edge, where the level shifter and the phase generator switch: about 1250
+per microsecond once the clock runs, 200 before. Slower edges on the
+sequencer's logic outputs (1 ns), the clock input (5 ns) or the bench ADC's
+switches (4 ns) changed neither the count (within 2%) nor the time of a
+40 us ``tone20k`` run at ``tt``. The settings stay at reltol 1e-4 with
+gear, and the whole run stays over its budget (listed as pending).
+
 3.3 Thin devices in the phase generator
 ---------------------------------------
 Ten devices of the phase generator were 0.15 or 0.2 um wide, below the
@@ -193,7 +215,9 @@ residue at -70 dB of the output from 250 us after the release, -77 dB from
 OTA with windows from 250 us was refused by the two-window check (-52.536
 against -52.548 dB), so a residue that the model does not hold (the
 integrators' offsets ringing from the release) is still present there. The
-windows now start 280 us after the release and the run is 358 us long.
+windows then started 280 us after the release and the run was 358 us long.
+Section 3.10 shows that refusal to be the solver's, and the windows start
+at 250 us again.
 
 3.6 Capacitor mismatch
 ----------------------
@@ -239,12 +263,12 @@ check refused the windows: -52.741 against -52.818 dB and -52.905 against
 -52.894 dB. Fitting out the tone leaves 40 to 50 uV rms at ``slow`` and
 ``fast`` from 175 us after the release on (16 uV at ``tt``), with isolated
 held samples off by up to 170 uV. The held value itself is steady through
-the hold (6 uV of droop, the same for every sample), so the error is in
-vout at the sampling instant. Isolated samples point at the solution's
-accuracy (reltol 1e-4 is 150 uV on a 1.5 V node) rather than at the
-circuit, but that is not shown. This is the second attempt on these rows
-after the step-started tone of the first cut. Tighter tolerances for this
-bench alone would roughly double its 38 min, which CI cannot carry.
+the hold (6 uV of droop, the same for every sample), and the error was taken
+to be in vout at the sampling instant; section 3.10 shows that it is not.
+Isolated samples point at the solution's accuracy (reltol 1e-4 is 150 uV
+on a 1.5 V node) rather than at the circuit, but that was not shown here.
+This is the second attempt on these rows after the step-started tone of
+the first cut.
 
 3.9 Crossings
 -------------
@@ -274,3 +298,25 @@ corner. The early lead is 4.5 ns at ff, 3.6 V and -40 C, its lowest, against
 3 ns. ``active`` read 0.410 to 0.423 mA at four crossings and stopped with
 "timestep too small" at ss, 3.6 V, -40 C and ff, 3.6 V, -40 C under the
 looser settings; it was not run again.
+
+3.10 The 120 kHz tone located
+-----------------------------
+The third attempt saved vout, v3, v1 and v2 in ``tone120k`` and compared
+the tone of 25-sample windows, 5 us apart, from 150 to 245 us after the
+release (run at ``slow``, 300 us, CI netlist of 24 Dec, one thread). At
+reltol 1e-4 v1 stays within 0.0005 dB and v2, v3 at its sampling instant
+and vout at the hold within 0.003 dB from 200 us on, while the held
+samples wander by 0.05 dB (-52.74 to -52.84 dB). The held value minus
+vout at the hold is a steady 2.085 mV pedestal of the bench switch, with
+isolated jumps of up to 180 uV, all formed in the 5 ns in which the bottom
+plate and then the track switch open. So the refused windows arise in the
+bench ADC's hold transfer, not in the macro. The same run at reltol 1e-5
+(3491 s against 1761 s) brings the pedestal's spread from 43.6 uV rms to
+3.2 uV rms, and its windows agree: 52.833 dB of attenuation and 0.034 dB
+from the LDI response with windows from 200 us (shifts of 0.0012 dB in the
+held samples, 0.0018 dB in vout), 52.833 dB and 0.035 dB from 220 us.
+``tone120k`` now sets reltol 1e-5 in its own deck, starts its windows at
+250 us, where the LDI model puts the onset's residue at -70 dB, and runs
+328 us, about 1.7 times its former CPU time. The post prints the window
+shift of the held samples and of each saved node (``window_shift_*_db``),
+so a refused window names where it arises.

@@ -187,8 +187,12 @@ following table.
      - Looser simulator settings were tried and dropped, because every one
        of them stopped some 10 kHz run with "timestep too small" at the
        start of p2 (KHULP Design Notes, section 3.2). The 120 kHz run is
-       shorter (358 us from 378 us) and the array adds few elements. The
-       cost is listed as open.
+       shorter (358 us from 378 us) and the array adds few elements. A
+       third attempt (itl4, gmin, vntol, rshunt, trapezoidal integration,
+       slower source edges) only moved the stall or left the time points
+       alone. ``tone120k`` alone now solves at reltol 1e-5 and 328 us,
+       because at 1e-4 the bench ADC's hold transfer refused its windows
+       (section 3.10 of the notes). The cost is listed as open.
      - The CI run's wall time in the README.
    * - 18
      - Unpinned Python packages, a note that gave the node shunts as

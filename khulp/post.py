@@ -3,7 +3,7 @@
 # ============================================================================
 """Called by signoff after each run of a filter deck:
 
-    python3 -m khulp.post tone --frequency 10e3 --window-us 250 --periods 1 --thd
+    python3 -m khulp.post tone --frequency 10e3 --window-us 250 --periods 1 --thd --nodes
     python3 -m khulp.post buffer --frequency 10e3 --window-us 20 --periods 1
     python3 -m khulp.post wake
     python3 -m khulp.post array
@@ -44,17 +44,33 @@ def hold_instant(figures, read_instant):
                            - bench.figure(figures, "adc_hold_us")) * 1e-6
 
 
-def node_thd(folder, figures, frequency, start_time, periods):
-    """THD of vout at the ADC's hold and of each integrator output at the end
-    of its integrating phase, over the judged window, from nodes.txt."""
+def node_samples(folder, figures, frequency, start_time, periods):
+    """(name, samples) of vout at the ADC's hold and of each integrator output
+    at the end of its integrating phase, over the judged two windows, from
+    nodes.txt."""
     data = bench.waveform(folder / "nodes.txt", columns=2 * len(NODES))
     hold = bench.figure(figures, "adc_hold_us") * 1e-6
+    count = int(round(2 * periods * SAMPLE_RATE / frequency))
     for name, column, shift in NODES:
         time, value = data[:, 2 * column], data[:, 2 * column + 1]
         first = hold + shift + np.ceil((start_time - hold - shift) * SAMPLE_RATE - 1e-9) / SAMPLE_RATE
-        count = int(round(2 * periods * SAMPLE_RATE / frequency))
-        samples = tone.held_samples(time, value, first, 1 / SAMPLE_RATE, count)
+        yield name, tone.held_samples(time, value, first, 1 / SAMPLE_RATE, count)
+
+
+def node_thd(folder, figures, frequency, start_time, periods):
+    """THD of each node of node_samples over the judged window."""
+    for name, samples in node_samples(folder, figures, frequency, start_time, periods):
         bench.say(f"thd_{name}_dbc", tone.window_thd(samples, SAMPLE_RATE, frequency, 0.0, 2 * periods))
+
+
+def window_shifts(folder, figures, frequency, start_time, periods, held):
+    """Second window's tone minus the first's, in dB, for the held samples and
+    for each node of node_samples: where a refused settling check arises."""
+    count = int(round(periods * SAMPLE_RATE / frequency))
+    every = [("held", np.asarray(held[:2 * count]))]
+    every += list(node_samples(folder, figures, frequency, start_time, periods))
+    for name, samples in every:
+        bench.say(f"window_shift_{name}_db", tone.window_shift_db(samples, SAMPLE_RATE, frequency, periods))
 
 
 def vcm_ripple_mv(folder, frequency, start_time, periods):
@@ -85,6 +101,9 @@ def tone_figures(arguments):
     # window from the first sample at or after release + window start
     start_time = (release + arguments.window_us) * 1e-6
     offset = int(np.ceil((start_time - instants[0]) * SAMPLE_RATE - 1e-9))
+    if arguments.nodes:
+        window_shifts(folder, figures, arguments.frequency,
+                      hold_instant(figures, instants[offset]), arguments.periods, samples[offset:])
     result = tone.tone(samples[offset:], SAMPLE_RATE, arguments.frequency, 0.0,
                        arguments.periods, AMPLITUDE_IN, harmonics=arguments.thd)
     ideal = ldi_gain_db(folder, arguments.frequency)
@@ -167,6 +186,7 @@ def main(argv=None):
     tone_parser.add_argument("--periods", type=int, required=True)
     tone_parser.add_argument("--thd", action="store_true")
     tone_parser.add_argument("--attenuation", action="store_true")
+    tone_parser.add_argument("--nodes", action="store_true")
     buffer_parser = commands.add_parser("buffer")
     buffer_parser.add_argument("--frequency", type=float, required=True)
     buffer_parser.add_argument("--window-us", type=float, required=True)

@@ -100,3 +100,14 @@ def window_thd(samples, sample_rate, frequency, start_s, periods):
     if abs(bins[0]) <= 0:
         raise ValueError("no tone at the fundamental")
     return _thd_dbc(bins)
+
+
+def window_shift_db(samples, sample_rate, frequency, periods):
+    """Tone of the second window of `periods` minus that of the first, in dB,
+    with no settling check: the quantity that tone() holds to AGREE_GAIN_DB."""
+    span = periods / frequency
+    first = _bins(coherent_window(samples, sample_rate, frequency, 0.0, periods), periods)
+    second = _bins(coherent_window(samples, sample_rate, frequency, span, periods), periods)
+    if abs(first[0]) <= 0 or abs(second[0]) <= 0:
+        raise ValueError("no tone at the fundamental")
+    return 20 * np.log10(abs(second[0]) / abs(first[0]))

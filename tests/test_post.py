@@ -87,6 +87,19 @@ def test_node_thd_names_the_distorting_node(tmp_path, capsys):
         assert float(figures[f"thd_{name}_dbc"]) < -100
 
 
+def test_window_shifts_name_the_node_that_moves(tmp_path, capsys):
+    time = np.arange(0, 100e-6, 5e-9)
+    clean = 1.65 + 1e-3 * np.sin(2 * np.pi * 120e3 * time)
+    growing = 1.65 + 1e-3 * np.where(time < 45e-6, 1.0, 1.01) * np.sin(2 * np.pi * 120e3 * time)
+    waveform(tmp_path / "nodes.txt", time, clean, growing, clean, clean)
+    held = 1.65 + 1e-3 * np.sin(2 * np.pi * 120e3 * (20e-6 + np.arange(50) * 1e-6))
+    post.window_shifts(tmp_path, {"adc_hold_us": 1.583}, 120e3, 20e-6, 3, held)
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["window_shift_v3_db"]) == pytest.approx(20 * np.log10(1.01), abs=1e-3)
+    for name in ("held", "vout_hold", "v1", "v2"):
+        assert abs(float(figures[f"window_shift_{name}_db"])) < 1e-6
+
+
 def test_node_thd_needs_every_node(tmp_path):
     time = np.arange(0, 260e-6, 5e-9)
     waveform(tmp_path / "nodes.txt", time, np.sin(time), np.sin(time))

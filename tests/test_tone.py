@@ -82,3 +82,16 @@ def test_held_samples_read_the_hold():
         tone.held_samples(time, value, 0.5e-6, 1e-6, 4)
     with pytest.raises(ValueError):
         tone.held_samples(time[::-1], value, 0.5e-6, 1e-6, 2)
+
+
+def test_window_shift_reads_a_change_between_windows():
+    steady = sine(120e3, 1e-3, 50)
+    assert tone.window_shift_db(steady, RATE, 120e3, 3) == pytest.approx(0.0, abs=1e-9)
+    grown = steady.copy()
+    grown[25:] = 1.65 + 1.01 * (steady[25:] - 1.65)
+    assert tone.window_shift_db(grown, RATE, 120e3, 3) == pytest.approx(20 * np.log10(1.01), abs=1e-9)
+
+
+def test_window_shift_needs_two_windows():
+    with pytest.raises(ValueError, match="runs past"):
+        tone.window_shift_db(sine(120e3, 1e-3, 40), RATE, 120e3, 3)

@@ -47,8 +47,8 @@ design.
 | Gain, 2 Vpp 20 kHz (dB) | -1.191 | -1.194 | -1.196 | -1.6 to -0.4 | tone20k |
 | Gain, 20 kHz, 3 mismatch samples at tt (dB) | -1.213 to -1.187 | | | -1.6 to -0.4 | tone20k |
 | LDI response against transistors, 20 kHz (dB) | 0.015 | 0.017 | 0.020 | at most 0.3 | tone20k |
-| Attenuation at 120 kHz (dB) | 52.76 | refused by the settling check | refused by the settling check | at least 40 | tone120k |
-| LDI response against transistors, 120 kHz (dB) | 0.036 | refused | refused | at most 0.3 | tone120k |
+| Attenuation at 120 kHz (dB) | 52.76 | 52.83 (b) | refused by the settling check (a) | at least 40 | tone120k |
+| LDI response against transistors, 120 kHz (dB) | 0.036 | 0.034 (b) | refused (a) | at most 0.3 | tone120k |
 | 120 kHz ripple on vcm (mV) | 0.068 | | | | tone120k |
 | Ready after power-down release (us) | 200.6 | 200.6 | 200.6 | at most 250 | wake |
 | Ready after 1% settling (us) | 51.8 | 51.8 | 51.8 | at least 0 | wake |
@@ -75,6 +75,15 @@ The capacitor array passes the kit's DRC deck and LVS, and its planted
 layout fault (a feed across ci1's top plates) is caught by the stray row.
 Rows that are not met yet, or not built, are listed with their reason in
 `signoff/pending`, which CI prints.
+
+(a) In that CI run `tone120k` solved at reltol 1e-4, and the bench ADC's
+hold transfer jumped by up to 180 uV between samples, so the settling
+check refused the windows at slow and fast. The deck now solves at
+reltol 1e-5 with windows from 250 us (KHULP Design Notes, section 3.10);
+it has not been through a whole CI run at fast yet.
+(b) Single run at slow, reltol 1e-5, windows from 200 us after the
+release, 24 Dec afternoon (KHULP Design Notes, section 3.10); not a CI
+run.
 
 ## 2. Use
 
@@ -133,7 +142,7 @@ cores.
 | Bench | Simulated | CPU per run |
 |---|---|---|
 | thd10k | 478 us | 51 to 53 min |
-| tone120k | 358 us | 37 to 38 min |
+| tone120k | 328 us, reltol 1e-5 in its deck | about 64 min (estimate: 58 min for 300 us at slow) |
 | tone20k | 300 us | 33 min |
 | wake | 300 us | 32 min |
 | active, pd, phases | 40 to 50 us | 1 to 3 min |
@@ -141,7 +150,10 @@ cores.
 
 The whole `.ci/run` took 93 min on 8 cores (5589 s), over the 60 min
 budget and inside the 120 min CI limit; it is listed as open in
-`signoff/pending`. On 2 cores it would not fit.
+`signoff/pending`. On 2 cores it would not fit. The tighter 120 kHz deck
+adds about 1.7 times that bench's CPU; by the run order of that CI run
+its three runs end before the last `wake` run, so the estimate of the
+whole run stays near 95 min.
 
 ## 5. Layout of the repository
 
