@@ -8,12 +8,12 @@
 
 * The tone rises under a 50 us raised cosine from the integrators' release.
 * A step-started tone leaves the 19.3 kHz start-up ring at about -52 dB of
-* the 2.3 mV output 300 us later, the onset at -70 dB by 250 us.
+* the 2.3 mV output 300 us later, the onset at -77 dB by 280 us.
 * The held samples carry 2.3 mV of tone. At reltol 1e-4 the bench ADC's
 * hold transfer jumps by up to 180 uV from sample to sample (1e-4 of the
-* 1.5 V plate), 3 uV at 1e-5, so this deck alone solves at 1e-5, at twice
-* the time (KHULP Design Notes, section 3.10).
-.option reltol=1e-5
+* 1.5 V plate), 3 uV at 1e-5. This deck at 1e-5 met its rows at every
+* corner but took the whole CI run to 118 min, so it stays at the common
+* 1e-4 (KHULP Design Notes, section 3.10).
 .param t_pd    = 1u
 .param t_tone  = 25.6u
 .param t_onset = 50u
@@ -26,7 +26,7 @@ bsens   sens 0 v = {vdd/2} + 0.5*(1-cos(pi*min(max(time-t_tone,0),t_onset)/t_ons
 
 .control
 save v(adca) v(adcb) v(xdut.rst) v(xdut.vcm) v(vout) v(xdut.v3) v(xdut.xladder.v1) v(xdut.xladder.v2)
-tran 50n 328u 0 100n uic
+tran 50n 358u 0 100n uic
 meas tran release_s when v(xdut.rst)=1.5 fall=1
 let release_us        = release_s * 1e6
 let tone_start_us     = tone_start_s * 1e6

@@ -216,8 +216,7 @@ OTA with windows from 250 us was refused by the two-window check (-52.536
 against -52.548 dB), so a residue that the model does not hold (the
 integrators' offsets ringing from the release) is still present there. The
 windows then started 280 us after the release and the run was 358 us long.
-Section 3.10 shows that refusal to be the solver's, and the windows start
-at 250 us again.
+Section 3.10 shows that refusal to be the solver's.
 
 3.6 Capacitor mismatch
 ----------------------
@@ -315,8 +314,18 @@ bench ADC's hold transfer, not in the macro. The same run at reltol 1e-5
 3.2 uV rms, and its windows agree: 52.833 dB of attenuation and 0.034 dB
 from the LDI response with windows from 200 us (shifts of 0.0012 dB in the
 held samples, 0.0018 dB in vout), 52.833 dB and 0.035 dB from 220 us.
-``tone120k`` now sets reltol 1e-5 in its own deck, starts its windows at
-250 us, where the LDI model puts the onset's residue at -70 dB, and runs
-328 us, about 1.7 times its former CPU time. The post prints the window
-shift of the held samples and of each saved node (``window_shift_*_db``),
-so a refused window names where it arises.
+A whole ``.ci/run`` on a clean clone (commit 4ada329, 24 Dec, 14:49 to
+16:47 UTC, exit 0) ran ``tone120k`` with reltol 1e-5 in its own deck,
+windows from 250 us and 328 us of simulation. It met both rows at every
+corner: 52.84, 52.83 and 52.85 dB of attenuation and 0.040, 0.035 and
+0.048 dB from the LDI response at ``tt``, ``slow`` and ``fast``, with
+window shifts of the held samples of 0.0008, -0.0018 and 0.0003 dB. Each
+of its runs took about 78 min of CPU, and the whole run 118 min (7054 s)
+against the 60 min budget and the 120 min in which a CI run must end.
+Windows from 200 to 220 us on the same records are refused at ``fast``
+(0.0116 dB at 210 us), so a shorter run is no way out. The deck is back at
+the common reltol 1e-4 with windows from 280 us, and atten_120k and
+ldi_120k stay open at ``slow`` and ``fast`` after this third attempt, with
+the figures above as their best. The deck keeps the saved nodes, and the
+post prints the window shift of the held samples and of each node
+(``window_shift_*_db``), so a refused window names where it arises.

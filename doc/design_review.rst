@@ -190,9 +190,9 @@ following table.
        shorter (358 us from 378 us) and the array adds few elements. A
        third attempt (itl4, gmin, vntol, rshunt, trapezoidal integration,
        slower source edges) only moved the stall or left the time points
-       alone. ``tone120k`` alone now solves at reltol 1e-5 and 328 us,
-       because at 1e-4 the bench ADC's hold transfer refused its windows
-       (section 3.10 of the notes). The cost is listed as open.
+       alone. ``tone120k`` at reltol 1e-5 met its rows but took the CI
+       run to 118 min, so it stays at 1e-4 (section 3.10 of the notes).
+       The cost is listed as open.
      - The CI run's wall time in the README.
    * - 18
      - Unpinned Python packages, a note that gave the node shunts as

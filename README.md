@@ -47,8 +47,8 @@ design.
 | Gain, 2 Vpp 20 kHz (dB) | -1.191 | -1.194 | -1.196 | -1.6 to -0.4 | tone20k |
 | Gain, 20 kHz, 3 mismatch samples at tt (dB) | -1.213 to -1.187 | | | -1.6 to -0.4 | tone20k |
 | LDI response against transistors, 20 kHz (dB) | 0.015 | 0.017 | 0.020 | at most 0.3 | tone20k |
-| Attenuation at 120 kHz (dB) | 52.76 | 52.83 (b) | refused by the settling check (a) | at least 40 | tone120k |
-| LDI response against transistors, 120 kHz (dB) | 0.036 | 0.034 (b) | refused (a) | at most 0.3 | tone120k |
+| Attenuation at 120 kHz (dB) | 52.76 | refused by the settling check (a); 52.83 at reltol 1e-5 (b) | refused by the settling check (a) | at least 40 | tone120k |
+| LDI response against transistors, 120 kHz (dB) | 0.036 | refused (a); 0.034 at reltol 1e-5 (b) | refused (a) | at most 0.3 | tone120k |
 | 120 kHz ripple on vcm (mV) | 0.068 | | | | tone120k |
 | Ready after power-down release (us) | 200.6 | 200.6 | 200.6 | at most 250 | wake |
 | Ready after 1% settling (us) | 51.8 | 51.8 | 51.8 | at least 0 | wake |
@@ -76,11 +76,12 @@ layout fault (a feed across ci1's top plates) is caught by the stray row.
 Rows that are not met yet, or not built, are listed with their reason in
 `signoff/pending`, which CI prints.
 
-(a) In that CI run `tone120k` solved at reltol 1e-4, and the bench ADC's
-hold transfer jumped by up to 180 uV between samples, so the settling
-check refused the windows at slow and fast. The deck now solves at
-reltol 1e-5 with windows from 250 us (KHULP Design Notes, section 3.10);
-it has not been through a whole CI run at fast yet.
+(a) At the committed reltol 1e-4 the bench ADC's hold transfer jumps by up
+to 180 uV between samples, and the settling check refuses the windows at
+slow and fast. A whole CI run on a clean clone with that deck alone at
+reltol 1e-5 (commit 4ada329, 24 Dec, 14:49 to 16:47 UTC) met both rows:
+52.84/52.83/52.85 dB and 0.040/0.035/0.048 dB at tt/slow/fast, but took
+118 min, so the deck stays at 1e-4 (KHULP Design Notes, section 3.10).
 (b) Single run at slow, reltol 1e-5, windows from 200 us after the
 release, 24 Dec afternoon (KHULP Design Notes, section 3.10); not a CI
 run.
@@ -142,7 +143,7 @@ cores.
 | Bench | Simulated | CPU per run |
 |---|---|---|
 | thd10k | 478 us | 51 to 53 min |
-| tone120k | 328 us, reltol 1e-5 in its deck | about 64 min (estimate: 58 min for 300 us at slow) |
+| tone120k | 358 us | 37 to 38 min (about 78 min at 328 us and reltol 1e-5, CI run of 14:49 UTC) |
 | tone20k | 300 us | 33 min |
 | wake | 300 us | 32 min |
 | active, pd, phases | 40 to 50 us | 1 to 3 min |
@@ -150,10 +151,8 @@ cores.
 
 The whole `.ci/run` took 93 min on 8 cores (5589 s), over the 60 min
 budget and inside the 120 min CI limit; it is listed as open in
-`signoff/pending`. On 2 cores it would not fit. The tighter 120 kHz deck
-adds about 1.7 times that bench's CPU; by the run order of that CI run
-its three runs end before the last `wake` run, so the estimate of the
-whole run stays near 95 min.
+`signoff/pending`. On 2 cores it would not fit. The same CI with the 120 kHz deck at
+reltol 1e-5 took 118 min, too close to the 120 min limit, and was not kept.
 
 ## 5. Layout of the repository
 
