@@ -45,31 +45,30 @@ def hold_instant(figures, read_instant):
 
 
 def node_samples(folder, figures, frequency, start_time, periods):
-    """(name, samples) of vout at the ADC's hold and of each integrator output
-    at the end of its integrating phase, over the judged two windows, from
-    nodes.txt."""
+    """[(name, samples)] of vout at the ADC's hold and of each integrator
+    output at the end of its integrating phase, over the judged two windows,
+    from nodes.txt."""
     data = bench.waveform(folder / "nodes.txt", columns=2 * len(NODES))
     hold = bench.figure(figures, "adc_hold_us") * 1e-6
     count = int(round(2 * periods * SAMPLE_RATE / frequency))
+    nodes = []
     for name, column, shift in NODES:
         time, value = data[:, 2 * column], data[:, 2 * column + 1]
         first = hold + shift + np.ceil((start_time - hold - shift) * SAMPLE_RATE - 1e-9) / SAMPLE_RATE
-        yield name, tone.held_samples(time, value, first, 1 / SAMPLE_RATE, count)
+        nodes.append((name, tone.held_samples(time, value, first, 1 / SAMPLE_RATE, count)))
+    return nodes
 
 
-def node_thd(folder, figures, frequency, start_time, periods):
+def node_thd(nodes, frequency, periods):
     """THD of each node of node_samples over the judged window."""
-    for name, samples in node_samples(folder, figures, frequency, start_time, periods):
+    for name, samples in nodes:
         bench.say(f"thd_{name}_dbc", tone.window_thd(samples, SAMPLE_RATE, frequency, 0.0, 2 * periods))
 
 
-def window_shifts(folder, figures, frequency, start_time, periods, held):
+def window_shifts(nodes, held, frequency, periods):
     """Second window's tone minus the first's, in dB, for the held samples and
     for each node of node_samples: where a refused settling check arises."""
-    count = int(round(periods * SAMPLE_RATE / frequency))
-    every = [("held", np.asarray(held[:2 * count]))]
-    every += list(node_samples(folder, figures, frequency, start_time, periods))
-    for name, samples in every:
+    for name, samples in [("held", held)] + nodes:
         bench.say(f"window_shift_{name}_db", tone.window_shift_db(samples, SAMPLE_RATE, frequency, periods))
 
 
@@ -101,9 +100,11 @@ def tone_figures(arguments):
     # window from the first sample at or after release + window start
     start_time = (release + arguments.window_us) * 1e-6
     offset = int(np.ceil((start_time - instants[0]) * SAMPLE_RATE - 1e-9))
+    if arguments.nodes or arguments.thd:
+        nodes = node_samples(folder, figures, arguments.frequency,
+                             hold_instant(figures, instants[offset]), arguments.periods)
     if arguments.nodes:
-        window_shifts(folder, figures, arguments.frequency,
-                      hold_instant(figures, instants[offset]), arguments.periods, samples[offset:])
+        window_shifts(nodes, samples[offset:], arguments.frequency, arguments.periods)
     result = tone.tone(samples[offset:], SAMPLE_RATE, arguments.frequency, 0.0,
                        arguments.periods, AMPLITUDE_IN, harmonics=arguments.thd)
     ideal = ldi_gain_db(folder, arguments.frequency)
@@ -115,8 +116,7 @@ def tone_figures(arguments):
         bench.say("gain_db", result["gain_db"])
     if arguments.thd:
         bench.say("thd_dbc", result["thd_dbc"])
-        node_thd(folder, figures, arguments.frequency, hold_instant(figures, instants[offset]),
-                 arguments.periods)
+        node_thd(nodes, arguments.frequency, arguments.periods)
     bench.say("ldi_gain_db", ideal)
     bench.say("ldi_error_db", abs(result["gain_db"] - ideal))
 

@@ -60,19 +60,22 @@ def coherent_window(samples, sample_rate, frequency, start_s, periods):
     return np.asarray(samples[first:first + count], dtype=float)
 
 
+def _window_pair(samples, sample_rate, frequency, start_s, periods):
+    """Bins of two consecutive coherent windows of `periods` each."""
+    span = periods / frequency
+    first = coherent_window(samples, sample_rate, frequency, start_s, periods)
+    second = coherent_window(samples, sample_rate, frequency, start_s + span, periods)
+    return _bins(first, periods), _bins(second, periods)
+
+
 def tone(samples, sample_rate, frequency, start_s, periods, amplitude_in, harmonics=True):
     """Gain (dB) and THD (dBc) over two consecutive windows of `periods` each.
     Their gains must agree within AGREE_GAIN_DB and, where harmonics are
     judged, their harmonics within AGREE_HARMONIC of the fundamental."""
     if amplitude_in <= 0:
         raise ValueError("input amplitude must be positive")
-    span = 1 / frequency * periods
-    first = coherent_window(samples, sample_rate, frequency, start_s, periods)
-    second = coherent_window(samples, sample_rate, frequency, start_s + span, periods)
-    whole = coherent_window(samples, sample_rate, frequency, start_s, 2 * periods)
-
-    bins_first, bins_second = _bins(first, periods), _bins(second, periods)
-    bins = _bins(whole, 2 * periods)
+    bins_first, bins_second = _window_pair(samples, sample_rate, frequency, start_s, periods)
+    bins = _bins(coherent_window(samples, sample_rate, frequency, start_s, 2 * periods), 2 * periods)
     fundamental = abs(bins[0])
     if fundamental <= 0:
         raise ValueError("no tone at the fundamental")
@@ -105,9 +108,7 @@ def window_thd(samples, sample_rate, frequency, start_s, periods):
 def window_shift_db(samples, sample_rate, frequency, periods):
     """Tone of the second window of `periods` minus that of the first, in dB,
     with no settling check: the quantity that tone() holds to AGREE_GAIN_DB."""
-    span = periods / frequency
-    first = _bins(coherent_window(samples, sample_rate, frequency, 0.0, periods), periods)
-    second = _bins(coherent_window(samples, sample_rate, frequency, span, periods), periods)
+    first, second = _window_pair(samples, sample_rate, frequency, 0.0, periods)
     if abs(first[0]) <= 0 or abs(second[0]) <= 0:
         raise ValueError("no tone at the fundamental")
     return 20 * np.log10(abs(second[0]) / abs(first[0]))

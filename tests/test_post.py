@@ -80,7 +80,7 @@ def test_node_thd_names_the_distorting_node(tmp_path, capsys):
     clean = 1.65 + np.sin(2 * np.pi * 10e3 * time)
     bent = clean + 0.01 * np.sin(2 * np.pi * 20e3 * time)
     waveform(tmp_path / "nodes.txt", time, clean, clean, clean, bent)
-    post.node_thd(tmp_path, {"adc_hold_us": 1.583}, 10e3, 20e-6, 1)
+    post.node_thd(post.node_samples(tmp_path, {"adc_hold_us": 1.583}, 10e3, 20e-6, 1), 10e3, 1)
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(figures["thd_v2_dbc"]) == pytest.approx(-40.0, abs=0.05)
     for name in ("vout_hold", "v3", "v1"):
@@ -93,7 +93,8 @@ def test_window_shifts_name_the_node_that_moves(tmp_path, capsys):
     growing = 1.65 + 1e-3 * np.where(time < 45e-6, 1.0, 1.01) * np.sin(2 * np.pi * 120e3 * time)
     waveform(tmp_path / "nodes.txt", time, clean, growing, clean, clean)
     held = 1.65 + 1e-3 * np.sin(2 * np.pi * 120e3 * (20e-6 + np.arange(50) * 1e-6))
-    post.window_shifts(tmp_path, {"adc_hold_us": 1.583}, 120e3, 20e-6, 3, held)
+    post.window_shifts(post.node_samples(tmp_path, {"adc_hold_us": 1.583}, 120e3, 20e-6, 3),
+                       held, 120e3, 3)
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(figures["window_shift_v3_db"]) == pytest.approx(20 * np.log10(1.01), abs=1e-3)
     for name in ("held", "vout_hold", "v1", "v2"):
@@ -104,4 +105,4 @@ def test_node_thd_needs_every_node(tmp_path):
     time = np.arange(0, 260e-6, 5e-9)
     waveform(tmp_path / "nodes.txt", time, np.sin(time), np.sin(time))
     with pytest.raises(ValueError, match="columns"):
-        post.node_thd(tmp_path, {"adc_hold_us": 1.583}, 10e3, 20e-6, 1)
+        post.node_thd(post.node_samples(tmp_path, {"adc_hold_us": 1.583}, 10e3, 20e-6, 1), 10e3, 1)
