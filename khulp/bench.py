@@ -3,6 +3,7 @@
 # ============================================================================
 import os
 import re
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -55,3 +56,37 @@ def waveform(path, columns=2):
 
 def say(name, value):
     print(f"{name} = {value:.6g}")
+
+
+# ----------------------------------------------------------------------------
+# ngspice runs of the command benches
+# ----------------------------------------------------------------------------
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+osdi {pdk}/ihp-sg13g2/libs.tech/ngspice/osdi/mosvar.osdi
+osdi {pdk}/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
+osdi {pdk}/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi
+osdi {pdk}/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi
+"""
+SPICE_ERROR = re.compile(r"error|fatal|timestep too small|aborted", re.IGNORECASE)
+
+
+def write_spiceinit(folder):
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    (Path(folder) / ".spiceinit").write_text(SPICEINIT.format(pdk=pdk))
+
+
+def run_spice(folder, deck_name, text):
+    """Writes the deck into folder, runs ngspice there and returns its log."""
+    folder = Path(folder)
+    (folder / deck_name).write_text(text)
+    log_name = Path(deck_name).with_suffix(".log").name
+    result = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, capture_output=True,
+                            text=True)
+    log = result.stdout + result.stderr
+    (folder / log_name).write_text(log)
+    if result.returncode != 0 or SPICE_ERROR.search(log):
+        raise RuntimeError(f"ngspice failed on {deck_name}, see {log_name}")
+    return folder / log_name

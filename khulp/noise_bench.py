@@ -6,19 +6,12 @@ vcm node at the corner in $SIGNOFF_HEADER, then the dynamic range estimate
 of khulp.noise. Prints each contribution in uV rms at the output."""
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from khulp import bench, netlist, noise
-
-SPICEINIT = """set num_threads=1
-set ngbehavior=hs
-osdi {pdk}/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
-osdi {pdk}/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi
-"""
 
 DECKS = Path(__file__).resolve().parents[1] / "benches"
 
@@ -27,13 +20,7 @@ def run_deck(folder, name, values):
     text = (DECKS / f"{name}.sp").read_text()
     for key, value in values.items():
         text = text.replace(f"@{key}@", str(value))
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
-                            text=True)
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or "error" in (result.stdout + result.stderr).lower():
-        raise RuntimeError(f"ngspice failed on {name}, see {name}.log")
+    bench.run_spice(folder, f"{name}.sp", text)
 
 
 def spectrum(path, columns):
@@ -52,8 +39,7 @@ def main():
     header = Path(os.environ["SIGNOFF_HEADER"])
     cells = Path(os.environ["SIGNOFF_NETLIST"])
     temperature = float(os.environ["SIGNOFF_TEMP"])
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    (folder / ".spiceinit").write_text(SPICEINIT.format(pdk=pdk))
+    bench.write_spiceinit(folder)
     values = {"header": header, "cells": cells}
 
     for name in ("noise_ota", "noise_buffer", "noise_vcm"):

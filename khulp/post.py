@@ -119,6 +119,7 @@ def tone_figures(arguments):
         node_thd(nodes, arguments.frequency, arguments.periods)
     bench.say("ldi_gain_db", ideal)
     bench.say("ldi_error_db", abs(result["gain_db"] - ideal))
+    return result
 
 
 def wake_figures(arguments):
