@@ -82,5 +82,20 @@ crossing-%: all
 	    signoff sim crossings/khulp_crossings.toml $* --corner $$corner; \
 	done > build/crossings/$*.log 2>&1; grep -E "^$*|^row" build/crossings/$*.log
 
+# ----------------------------------------------------------------------------
+# Model sweeps and plots
+# ----------------------------------------------------------------------------
+MODEL_GAIN ?= 10000
+MODEL_ARGS := --gain $(MODEL_GAIN) $(if $(CELLS),--cells $(CELLS))
+RUN        ?= build/signoff/khulp
+
+.PHONY: model-sweep plots
+
+model-sweep:
+	python3 -m khulp.sweep build/model $(MODEL_ARGS)
+
+plots: model-sweep
+	python3 -m khulp.plots --run $(RUN) --model build/model --out doc
+
 clean:
 	rm -rf build

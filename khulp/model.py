@@ -1,0 +1,88 @@
+# ============================================================================
+# model.py  runs the real-number ladder model in Icarus
+# ============================================================================
+"""Compiles model/khulp_ladder.sv with its tone testbench at the given
+capacitors and OTA gain, and returns the integrator outputs at the end of
+every clock period."""
+
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from khulp import ldi, tone
+
+ROOT = Path(__file__).resolve().parents[1]
+SOURCES = (ROOT / "model" / "khulp_ladder.sv", ROOT / "model" / "khulp_tone_tb.sv")
+TOP = "khulp_tone_tb"
+SAMPLE_RATE = ldi.CLOCK_HZ
+
+# model parameter, array capacitor
+CAPACITORS = (("CI1", "ci1"), ("CI2", "ci2"), ("CI3", "ci3"),
+              ("C1IN", "c1in"), ("C1D", "c1d"), ("C1C", "c1c"),
+              ("C2A", "c2a"), ("C2B", "c2b"), ("C3A", "c3a"), ("C3D", "c3d"))
+
+
+def parameters(capacitors, gain, swing=1.1):
+    values = {}
+    for parameter, name in CAPACITORS:
+        if name not in capacitors:
+            raise ValueError(f"capacitor {name} missing")
+        values[parameter] = capacitors[name]
+    values["GAIN"] = gain
+    values["SWING"] = swing
+    for key, value in values.items():
+        if not np.isfinite(value) or value <= 0:
+            raise ValueError(f"model parameter {key} is not a positive value: {value}")
+    return values
+
+
+def run(folder, capacitors, gain, frequency, amplitude=1.0, offset=0.0, periods=800,
+        swing=1.1, name="model"):
+    """{"time", "vin", "v1", "v2", "v3"}: time after the release of each end of
+    p1, the input sampled there, and the outputs read in the following p2."""
+    folder = Path(folder)
+    values = parameters(capacitors, gain, swing)
+    values.update(FREQUENCY=frequency, AMPLITUDE=amplitude, OFFSET=offset)
+    options = [f"-P{TOP}.{key}={value!r}" for key, value in values.items()]
+    options.append(f"-P{TOP}.PERIODS={int(periods)}")
+    binary = folder / f"{name}.vvp"
+    command = ["iverilog", "-g2012", "-s", TOP, "-o", str(binary), *options,
+               *map(str, SOURCES)]
+    compiled = subprocess.run(command, capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise RuntimeError(f"iverilog failed: {compiled.stderr.strip()}")
+    result = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise RuntimeError(f"vvp failed on the model, see {name}.log")
+    return read(result.stdout, periods)
+
+
+def read(text, periods):
+    rows = []
+    for line in text.splitlines():
+        if "$finish" in line:
+            continue
+        words = line.split()
+        if len(words) != 5:
+            raise ValueError(f"unparsed model line: {line!r}")
+        rows.append([float(word) for word in words])
+    data = np.array(rows, ndmin=2)
+    if len(rows) != periods or not np.all(np.isfinite(data)):
+        raise ValueError(f"model printed {len(rows)} finite rows, {periods} expected")
+    return {"time": data[:, 0] * 1e-9, "vin": data[:, 1], "v1": data[:, 2],
+            "v2": data[:, 3], "v3": data[:, 4]}
+
+
+def tone_gain_db(folder, capacitors, gain, frequency, window_s, periods=1, amplitude=1.0):
+    """Gain of the model's v3 over two coherent windows from window_s after
+    the release, with the settling check of the transistor benches."""
+    span = 2 * periods / frequency
+    count = int(np.ceil((window_s + span) * SAMPLE_RATE)) + 2
+    record = run(folder, capacitors, gain, frequency, amplitude=amplitude, periods=count)
+    start = window_s - record["time"][0]
+    start = np.ceil(start * SAMPLE_RATE - 1e-9) / SAMPLE_RATE
+    result = tone.tone(record["v3"], SAMPLE_RATE, frequency, start, periods, amplitude,
+                       harmonics=False)
+    return result["gain_db"]
