@@ -23,6 +23,11 @@ CAPACITORS = (("CI1", "ci1"), ("CI2", "ci2"), ("CI3", "ci3"),
               ("C2A", "c2a"), ("C2B", "c2b"), ("C3A", "c3a"), ("C3D", "c3d"))
 
 
+# parameters in the order of the testbench's echo line
+ECHOED = tuple(parameter for parameter, _ in CAPACITORS) + (
+    "GAIN", "SWING", "FREQUENCY", "AMPLITUDE", "OFFSET")
+
+
 def parameters(capacitors, gain, swing=1.1):
     values = {}
     for parameter, name in CAPACITORS:
@@ -44,6 +49,7 @@ def run(folder, capacitors, gain, frequency, amplitude=1.0, offset=0.0, periods=
     folder = Path(folder)
     values = parameters(capacitors, gain, swing)
     values.update(FREQUENCY=frequency, AMPLITUDE=amplitude, OFFSET=offset)
+    values = {key: float(value) for key, value in values.items()}
     options = [f"-P{TOP}.{key}={value!r}" for key, value in values.items()]
     options.append(f"-P{TOP}.PERIODS={int(periods)}")
     binary = folder / f"{name}.vvp"
@@ -56,14 +62,25 @@ def run(folder, capacitors, gain, frequency, amplitude=1.0, offset=0.0, periods=
     (folder / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise RuntimeError(f"vvp failed on the model, see {name}.log")
-    return read(result.stdout, periods)
+    return read(result.stdout, periods, values)
 
 
-def read(text, periods):
+def read(text, periods, values):
+    """Parses the testbench's output. Its first line echoes the parameters,
+    because iverilog keeps a default without a word when an override does
+    not parse."""
+    lines = [line for line in text.splitlines() if "$finish" not in line]
+    if not lines or not lines[0].startswith("parameters "):
+        raise ValueError("model output has no parameter line")
+    echoed = [float(word) for word in lines[0].split()[1:]]
+    if len(echoed) != len(ECHOED):
+        raise ValueError(f"model echoed {len(echoed)} parameters, {len(ECHOED)} expected")
+    for key, value in zip(ECHOED, echoed):
+        if not np.isclose(value, values[key], rtol=1e-8, atol=0.0):
+            raise ValueError(f"model ran with {key} = {value}, not {values[key]}")
+
     rows = []
-    for line in text.splitlines():
-        if "$finish" in line:
-            continue
+    for line in lines[1:]:
         words = line.split()
         if len(words) != 5:
             raise ValueError(f"unparsed model line: {line!r}")

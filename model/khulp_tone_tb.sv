@@ -49,6 +49,9 @@ module khulp_tone_tb #(
     real sample_ns;
 
     initial begin
+        $display("parameters %0.9e %0.9e %0.9e %0.9e %0.9e %0.9e %0.9e %0.9e %0.9e %0.9e %0.9e %0.9e %0.9e %0.9e %0.9e",
+                 CI1, CI2, CI3, C1IN, C1D, C1C, C2A, C2B, C3A, C3D, GAIN, SWING,
+                 FREQUENCY, AMPLITUDE, OFFSET);
         repeat (4) begin
             clk = 1'b1;
             #(PERIOD_NS / 2) clk = 1'b0;

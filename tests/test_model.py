@@ -46,15 +46,41 @@ def test_nonpositive_gain_fails():
         model.parameters(ldi.nominal_capacitors(), 0.0)
 
 
+VALUES = dict(model.parameters(ldi.nominal_capacitors(), 1e4), FREQUENCY=20e3,
+              AMPLITUDE=1.0, OFFSET=0.0)
+ECHO = "parameters " + " ".join(f"{VALUES[key]:.9e}" for key in model.ECHOED) + "\n"
+
+
 def test_garbled_output_fails():
     with pytest.raises(ValueError, match="unparsed"):
-        model.read("250.000 1.0 2.0 3.0\n", 1)
+        model.read(ECHO + "250.000 1.0 2.0 3.0\n", 1, VALUES)
 
 
 def test_short_output_fails():
     line = "250.000 1.0 2.0 3.0 4.0\n"
+    assert model.read(ECHO + line, 1, VALUES)["v3"][0] == 4.0
     with pytest.raises(ValueError, match="2 expected"):
-        model.read(line, 2)
+        model.read(ECHO + line, 2, VALUES)
+
+
+def test_default_kept_by_the_simulator_fails():
+    # an override that does not parse leaves the default, which the echo shows
+    wrong = dict(VALUES, C2A=VALUES["C2A"] * 1.01)
+    with pytest.raises(ValueError, match="C2A"):
+        model.read(ECHO + "250.000 1.0 2.0 3.0 4.0\n", 1, wrong)
+
+
+def test_numpy_values_reach_the_model(tmp_path):
+    capacitors = {name: np.float64(value) for name, value in ldi.nominal_capacitors().items()}
+    capacitors["c3d"] = np.float64(0.3e-12)
+    record = model.run(tmp_path, capacitors, np.float64(1e4), 20e3, offset=np.float64(0.5),
+                       periods=10)
+    assert record["vin"][0] == pytest.approx(0.5 + np.sin(2 * np.pi * 20e3 * 250e-9), abs=1e-6)
+
+
+def test_missing_echo_fails():
+    with pytest.raises(ValueError, match="parameter line"):
+        model.read("250.000 1.0 2.0 3.0 4.0\n", 1, VALUES)
 
 
 # ----------------------------------------------------------------------------
