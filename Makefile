@@ -95,7 +95,7 @@ model-sweep:
 	python3 -m khulp.sweep build/model $(MODEL_ARGS)
 
 plots: model-sweep
-	python3 -m khulp.plots --run $(RUN) --model build/model --out doc
+	python3 -m khulp.plots --run $(RUN) --model build/model --out doc --label "$(RUN_LABEL)"
 
 clean:
 	rm -rf build

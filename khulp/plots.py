@@ -91,8 +91,12 @@ def transistor_points(values):
     return points, absent, netlists
 
 
+# the run's name in the footers, where its folder is a scratch copy
+LABEL = {}
+
+
 def run_label(run):
-    return f"run {Path(run).resolve()}"
+    return LABEL.get("run") or f"run {Path(run).resolve()}"
 
 
 def save(figure, path):
@@ -240,7 +244,9 @@ def main(argv=None):
     parser.add_argument("--run", type=Path, default=Path("build/signoff/khulp"))
     parser.add_argument("--model", type=Path, default=Path("build/model"))
     parser.add_argument("--out", type=Path, default=Path("doc"))
+    parser.add_argument("--label", default="")
     arguments = parser.parse_args(argv)
+    LABEL["run"] = arguments.label
     try:
         if not arguments.run.is_dir():
             raise FileNotFoundError(f"run folder not found: {arguments.run}")

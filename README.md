@@ -106,7 +106,13 @@ THD):
 Other targets: `make layout-png` draws doc/cap_array.png from the layout,
 and `make crossings` runs each block's shortest bench at the crossings of
 the supply, temperature and passive ranges (outside CI, logs in
-build/crossings/).
+build/crossings/). `make model-sweep` runs the real-number model of the
+ladder (model/khulp_ladder.sv, in Icarus) from 100 Hz to 980 kHz, over the
+input amplitude and over a DC input, and writes build/model/ with a
+summary. `make plots RUN=build/signoff/khulp` draws the datasheet's curves
+from a sign-off run and the model sweep.
+
+The datasheet is doc/datasheet.rst.
 
 The bench ADC samples vout in the macro's sampling window, which the ADC
 must keep: reset to mid-supply from 0 to 25 ns after a rising clock edge,
@@ -159,11 +165,13 @@ reltol 1e-5 took 118 min, too close to the 120 min limit, and was not kept.
 | Folder | Contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit per block; ladder.spice and khulp.spice are the levels above |
-| rtl/ | wake-up sequencer and its testbench |
+| rtl/ | wake-up sequencer and its testbenches |
+| model/ | real-number SystemVerilog model of the ladder and its tone testbench |
+| flow/ | OpenROAD flow settings and constraints of the sequencer |
 | layout/ | the capacitor array's layout script and the project's own kit-rule scripts |
 | benches/ | ngspice decks, one per bench, and the noise decks that khulp.noise_bench fills in |
-| khulp/ | Python measurements (LDI response, tones, settling, noise) |
+| khulp/ | Python measurements (LDI response, tones, settling, noise) and the command benches (tone20k, noise, seq, flow) |
 | tests/ | known-answer tests, with inputs in tests/cases and fault patches in tests/faults |
 | signoff/ | sign-off configurations, locked limits and open items |
 | crossings/ | the configuration of the crossings runs (not run in CI) |
-| doc/ | design review findings, design notes, OTA and array notes, the array's picture |
+| doc/ | datasheet and its curves, design review findings, design notes, OTA and array notes |
