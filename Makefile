@@ -22,8 +22,14 @@ $(BUILD)/khulp_seq.vvp: $(RTL) | $(BUILD)
 $(BUILD)/khulp_seq_tb.vvp: $(RTL) rtl/khulp_seq_tb.sv | $(BUILD)
 	$(IVERILOG) -s khulp_seq_tb -o $@ $(RTL) rtl/khulp_seq_tb.sv
 
-test-rtl: $(BUILD)/khulp_seq_tb.vvp
-	$(VVP) $<
+$(BUILD)/khulp_wake_tb.vvp: $(RTL) model/khulp_ladder.sv rtl/khulp_wake_tb.sv | $(BUILD)
+	$(IVERILOG) -s khulp_wake_tb -o $@ $(RTL) model/khulp_ladder.sv rtl/khulp_wake_tb.sv
+
+# the wake testbench ends with its summary line, not an exit status
+test-rtl: $(BUILD)/khulp_seq_tb.vvp $(BUILD)/khulp_wake_tb.vvp
+	$(VVP) $(BUILD)/khulp_seq_tb.vvp
+	$(VVP) $(BUILD)/khulp_wake_tb.vvp > $(BUILD)/khulp_wake_tb.log
+	@grep -x "RESULT simulator=icarus failures=0 unknowns=0" $(BUILD)/khulp_wake_tb.log
 
 $(BUILD):
 	mkdir -p $@
