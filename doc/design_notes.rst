@@ -329,3 +329,54 @@ ldi_120k stay open at ``slow`` and ``fast`` after this third attempt, with
 the figures above as their best. The deck keeps the saved nodes, and the
 post prints the window shift of the held samples and of each node
 (``window_shift_*_db``), so a refused window names where it arises.
+
+4. Model, sequencer and flow
+============================
+
+4.1 Finite OTA gain in the model
+--------------------------------
+The real-number model writes one charge balance per integrator and phase.
+With an OTA gain A the virtual ground sits at -v/A, so the integrating
+capacitor keeps the charge CI (1 + 1/A) v and every branch that meets the
+summing node in the integrating phase keeps C v / A. Integrator 1 then
+settles at
+
+   v1 (CI1 (1 + 1/A) + C1D + (C1IN + C1D + C1C)/A)
+   = CI1 (1 + 1/A) v1_old - C1IN vin - C1C v2
+
+and the other two likewise. At A = 1e12 the model equals the charge
+simulation of the LDI function to 1e-9 V in every period (test_model). The
+tone20k bench takes A from the worst loop gain of its own ``ota_loop``
+run, divided by the bench's 0.86 feedback factor. At ``tt`` that gain is
+82.9 dB and moves the 20 kHz figure by 0.004 dB against the LDI function,
+so the model's agreement with the transistors (0.011 dB, ``signoff sim``
+tone20k at ``tt``, 24 Dec 19:25 UTC) is set by the transistors themselves.
+
+4.2 Silent parameter defaults in Icarus
+---------------------------------------
+An early model sweep measured the default tone, because a numpy value was
+written into ``iverilog -P`` as ``np.float64(0.5)``, and Icarus kept the
+parameter's default without a message. The runs now pass plain floats,
+and the testbench echoes every parameter in its first line, which the
+reader compares with what was asked (test_model).
+
+4.3 Planted faults
+------------------
+The OTA fault draws the output-side cascode's gate on vbn in place of
+vbnc. ``ota_loop`` at ``tt`` on a patched copy read a worst DC loop gain of
+47.5 dB against 81.6 dB, so ota_gain fails. The same gain through the
+model moves the 20 kHz figure from -1.180 to -1.444 dB at the extracted
+ratios of the ``tt`` run (model runs of 24 Dec, 19:50 UTC). The buffer
+fault draws the Miller capacitor 4.8 um square in place of 48 um, and
+``buffer_loop`` at ``tt`` read a phase margin of -58.2 deg. The logic fault
+takes the sequencer's release from the first synchroniser flop, and the
+wake testbench counted 256 failures in Icarus and in Verilator.
+
+4.4 Reset at time zero
+----------------------
+A testbench that declares rst_n low from time zero gives the asynchronous
+clear no edge, so Icarus leaves bias_en, int_rst and ready unknown until
+the first clock edge. This is a simulation effect of the usual
+asynchronous-reset form. The wake testbench drives rst_n low at time zero
+as a nonblocking update, so the clear sees an edge, and the sequencer is
+unchanged.

@@ -68,6 +68,10 @@ design.
 | vcm recovery after a kick (ns) | 70.5 | 61.8 | 76.3 | at most 200 (own row) | vcm_z |
 | Phase non-overlap (ns) | 18.3 | 19.5 | 17.0 | at least 10 (own row) | phases |
 | Early lead (ns) | 7.2 | 7.0 | 7.1 | at least 3 (own row) | phases |
+| Model against transistors, 20 kHz (dB) | 0.011 (c) | | | at most 0.3 | tone20k, model |
+| Sequencer testbench failures, Icarus / Verilator | 0 / 0 (d) | | | 0 | seq |
+| Unknown outputs after reset, Icarus | 0 (d) | | | 0 | seq |
+| Routing violations / setup / hold slack (ns), slow and fast, 5% derate | 0 / 98.69 / 0.136 (d) | | | 0 / at least 0 / at least 0 | flow |
 | Array ratio error (%) | 0.089 | 0.081 | 0.098 | at most 0.5 (own row) | cap_array matrix, extracted |
 | Array top-plate stray (fF) | 2.30 | 2.30 | 2.30 | at most 3 (own row) | cap_array matrix, extracted |
 
@@ -85,6 +89,12 @@ reltol 1e-5 (commit 4ada329, 24 Dec, 14:49 to 16:47 UTC) met both rows:
 (b) Single run at slow, reltol 1e-5, windows from 200 us after the
 release, 24 Dec afternoon (KHULP Design Notes, section 3.10); not a CI
 run.
+(c) `signoff sim` tone20k at tt, 24 Dec 19:25 UTC, after tone20k became a
+command bench; the model ran at the extracted ratios with the OTA gain of
+that corner's ota_loop run (82.9 dB). The mismatch samples read 0.007 to
+0.033 dB.
+(d) `signoff sim` runs of the seq and flow benches, 24 Dec 20:10 and 19:45
+UTC.
 
 ## 2. Use
 
@@ -129,6 +139,15 @@ to the specification, whose rows are the locked file
 `signoff/khulp.limits.toml`, and to the project's own rows. The capacitor
 array is simulated from its extracted layout in every filter bench; the
 other blocks are schematics with estimated wire loads.
+The tone20k bench also runs the OTA block and the real-number model at the
+extracted ratios at each corner and sample, and prints which figure comes
+from the model, the LDI function or the transistors. The seq bench runs a
+self-checking testbench of the sequencer around the model in Icarus and
+Verilator, and the flow bench takes the sequencer through the stock
+OpenROAD flow on sg13g2_stdcell at 1.2 V and times it at its slow and fast
+corners with a 5% derate. Three planted faults (an OTA cascode gate, the
+buffer's Miller capacitor and the sequencer's release flop) must each fail
+their row.
 `signoff run signoff/cap_array.toml` signs off the drawn array (DRC, LVS,
 extraction, its own ratio and stray rows and its planted layout fault).
 Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that
