@@ -130,8 +130,8 @@ sign-off: tt (3.3 V, 27 C), slow (ss devices, 3.0 V, -40 C, worst-case
 passives) and fast (ff devices, 3.6 V, 85 C, best-case passives). Transistor
 figures come from the filter with the capacitor array extracted from its
 layout and every other block as a schematic with estimated wire loads.
-Unless a row says otherwise they come from the CI run of 24 Dec 2026, 09:08
-to 10:41 UTC (commit 909e428). All figures are untrimmed.
+Unless a row says otherwise they come from the CI run of 24 Dec 2026, 20:10
+to 22:02 UTC (commit 3e62923). All figures are untrimmed.
 
 .. list-table::
    :header-rows: 1
@@ -174,10 +174,22 @@ to 10:41 UTC (commit 909e428). All figures are untrimmed.
      - transistors
    * - Model gain, 20 kHz (dB)
      - -1.180
+     - -1.181
+     - -1.183
+     -
+     - model at the extracted ratios and the corner's OTA gain (79.4 to 82.9 dB)
+   * - Model against transistors, 20 kHz (dB)
+     - 0.011
+     - 0.013
+     - 0.014
+     - at most 0.3
+     - model and transistors
+   * - Model against transistors, 3 mismatch samples (dB)
+     - 0.007 to 0.033
      -
      -
-     -
-     - model at the extracted ratios and the corner's OTA gain, single-bench run of 24 Dec 19:25 UTC (b)
+     - at most 0.3
+     - model and transistors
    * - LDI response, 10 / 20 kHz (dB)
      - -0.995 / -1.176
      -
@@ -256,17 +268,15 @@ transfer jumps by up to 180 uV between samples, and the two-window settling
 check refuses the 120 kHz figure at slow and fast. The figures in the table
 come from a whole CI run with that deck at reltol 1e-5 (KHULP Design Notes,
 section 3.10). At reltol 1e-4 the tt figures are 52.76 dB and 0.036 dB.
-(b) The model's slow and fast figures are printed by the tone20k bench of
-every sign-off run. The README's results table gives those of the latest
-whole run.
 
 5. Typical curves
 =================
 
 The frequency response of the transistors, the scipy LDI function and the
 model is shown in the figure below. The transistor points come from the CI
-run of 24 Dec 09:08 UTC (its 120 kHz row was refused there, see section 4)
-and the model curve from ``make model-sweep`` at the nominal capacitors and
+run of section 4. Its 120 kHz row has no value in that run's table,
+because the settling check refused slow and fast, so no 120 kHz point is
+plotted. The model curve from ``make model-sweep`` at the nominal capacitors and
 an OTA gain of 80 dB.
 
 .. image:: response.png
@@ -288,12 +298,12 @@ DC transfer within 1 mV of a line           -1.1 to +1.1 V input
 ==========================================  ===========================
 
 The 10 kHz output spectrum at tt (held ADC samples, two periods from 250 us
-after the release) is shown below.
+after the release, CI run of 24 Dec 20:10 UTC) is shown below.
 
 .. image:: spectrum_10k.png
 
-The wake transient at tt with the input 0.8 V above mid-supply is shown
-below. vout settles within 1% at 148.8 us after the release and ready
+The wake transient at tt with the input 0.8 V above mid-supply (CI run of
+24 Dec 20:10 UTC) is shown below. vout settles within 1% at 148.8 us after the release and ready
 rises at 200.6 us.
 
 .. image:: wake.png

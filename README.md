@@ -30,14 +30,17 @@ macro is inverting (vout - vcm = -H(z) (vin - vcm)).
 ## 1. Results
 
 The figures below come from one whole `.ci/run` on a fresh clone with an
-empty HOME (24 Dec 2026, 09:08 to 10:41 UTC, 93 min on 8 cores, ending
-SIGNOFF PASS for the array and SIGNOFF OPEN for the macro). The capacitor
+empty HOME (commit 3e62923, 24 Dec 2026, 20:10 to 22:02 UTC, 111 min
+(6683 s) on 8 cores, exit 0, 132 tests passed, SIGNOFF PASS for the array
+and SIGNOFF OPEN for the macro with 32 of 34 spec items and all 3 planted
+faults passed). Every row figure that this run shares with the CI run of
+24 Dec 09:08 UTC is equal to it, compared row by row. The capacitor
 array is simulated from its extracted layout in every filter bench; every
 other block is a schematic with estimated wire loads. The dynamic range is
 an estimate from `.noise` and sampled kT/C, because ngspice has no periodic
-noise analysis. The 120 kHz figure at tt and the 10 kHz node prints come
-from the single-bench `signoff sim` runs of 07:30 to 08:25 UTC on the same
-design.
+noise analysis. The model figures come from the real-number model at the
+extracted ratios, with the OTA gain of the same corner's ota_loop run. The
+datasheet (doc/datasheet.rst) gives the same figures with their curves.
 
 | Figure | tt | slow | fast | Limit | Bench |
 |---|---|---|---|---|---|
@@ -68,10 +71,12 @@ design.
 | vcm recovery after a kick (ns) | 70.5 | 61.8 | 76.3 | at most 200 (own row) | vcm_z |
 | Phase non-overlap (ns) | 18.3 | 19.5 | 17.0 | at least 10 (own row) | phases |
 | Early lead (ns) | 7.2 | 7.0 | 7.1 | at least 3 (own row) | phases |
-| Model against transistors, 20 kHz (dB) | 0.011 (c) | | | at most 0.3 | tone20k, model |
-| Sequencer testbench failures, Icarus / Verilator | 0 / 0 (d) | | | 0 | seq |
-| Unknown outputs after reset, Icarus | 0 (d) | | | 0 | seq |
-| Routing violations / setup / hold slack (ns), slow and fast, 5% derate | 0 / 98.69 / 0.136 (d) | | | 0 / at least 0 / at least 0 | flow |
+| Model gain, 20 kHz (dB) | -1.180 | -1.181 | -1.183 | | tone20k, model |
+| Model against transistors, 20 kHz (dB) | 0.011 | 0.013 | 0.014 | at most 0.3 | tone20k, model |
+| Model against transistors, 3 mismatch samples (dB) | 0.007 to 0.033 | | | at most 0.3 | tone20k, model |
+| Sequencer testbench failures, Icarus / Verilator | 0 / 0 | | | 0 | seq |
+| Unknown outputs after reset, Icarus | 0 | | | 0 | seq |
+| Routing violations / setup / hold slack (ns), slow and fast, 5% derate | 0 / 98.69 / 0.136 | | | 0 / at least 0 / at least 0 | flow |
 | Array ratio error (%) | 0.089 | 0.081 | 0.098 | at most 0.5 (own row) | cap_array matrix, extracted |
 | Array top-plate stray (fF) | 2.30 | 2.30 | 2.30 | at most 3 (own row) | cap_array matrix, extracted |
 
@@ -88,13 +93,9 @@ reltol 1e-5 (commit 4ada329, 24 Dec, 14:49 to 16:47 UTC) met both rows:
 118 min, so the deck stays at 1e-4 (KHULP Design Notes, section 3.10).
 (b) Single run at slow, reltol 1e-5, windows from 200 us after the
 release, 24 Dec afternoon (KHULP Design Notes, section 3.10); not a CI
-run.
-(c) `signoff sim` tone20k at tt, 24 Dec 19:25 UTC, after tone20k became a
-command bench; the model ran at the extracted ratios with the OTA gain of
-that corner's ota_loop run (82.9 dB). The mismatch samples read 0.007 to
-0.033 dB.
-(d) `signoff sim` runs of the seq and flow benches, 24 Dec 20:10 and 19:45
-UTC.
+run. In the run of 20:10 UTC the 120 kHz windows were refused again at slow
+(-52.741 against -52.818 dB) and fast (-52.905 against -52.894 dB), and tt
+read 52.76 dB and 0.036 dB.
 
 ## 2. Use
 
@@ -174,10 +175,16 @@ cores.
 | active, pd, phases | 40 to 50 us | 1 to 3 min |
 | ota_loop, ota_settle, buffer_loop, buffer_kick, startup, vcm_z, buffer_thd, noise | short | under 25 s |
 
-The whole `.ci/run` took 93 min on 8 cores (5589 s), over the 60 min
-budget and inside the 120 min CI limit; it is listed as open in
-`signoff/pending`. On 2 cores it would not fit. The same CI with the 120 kHz deck at
-reltol 1e-5 took 118 min, too close to the 120 min limit, and was not kept.
+The whole `.ci/run` took 111 min on 8 cores (6683 s, 24 Dec 20:10 UTC),
+over the 60 min budget and inside the 120 min CI limit; it is listed as
+open in `signoff/pending`. Its runs took longer than those of the 09:08
+run on the same decks (thd10k about 70 min against 51 to 53 min), and the
+wake runs at slow and fast waited for a free core until the 10 kHz runs
+ended, so the run's length is the 10 kHz runs plus one wake run. The
+model, seq, flow and fault runs took under 5 min of CPU together. On 2
+cores the whole run would not fit. The same CI with the 120 kHz deck at
+reltol 1e-5 took 118 min, too close to the 120 min limit, and was not
+kept.
 
 ## 5. Layout of the repository
 
