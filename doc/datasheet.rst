@@ -277,8 +277,7 @@ model is shown in the figure below. The transistor points come from the CI
 run of section 4. Its 120 kHz row has no value in that run's table,
 because the settling check refused slow and fast, so no 120 kHz point is
 plotted. The model curve comes from ``make model-sweep`` at the nominal
-capacitors and
-an OTA gain of 80 dB.
+capacitors and an OTA gain of 80 dB.
 
 .. image:: response.png
 
