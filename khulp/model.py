@@ -92,14 +92,21 @@ def read(text, periods, values):
             "v2": data[:, 3], "v3": data[:, 4]}
 
 
+def settled_run(folder, capacitors, gain, frequency, window_s, periods, **options):
+    """A record long enough for two coherent windows of `periods` from
+    window_s after the release, and the first window's start in it."""
+    span = 2 * periods / frequency
+    count = int(np.ceil((window_s + span) * SAMPLE_RATE)) + 2
+    record = run(folder, capacitors, gain, frequency, periods=count, **options)
+    start = np.ceil((window_s - record["time"][0]) * SAMPLE_RATE - 1e-9) / SAMPLE_RATE
+    return record, start
+
+
 def tone_gain_db(folder, capacitors, gain, frequency, window_s, periods=1, amplitude=1.0):
     """Gain of the model's v3 over two coherent windows from window_s after
     the release, with the settling check of the transistor benches."""
-    span = 2 * periods / frequency
-    count = int(np.ceil((window_s + span) * SAMPLE_RATE)) + 2
-    record = run(folder, capacitors, gain, frequency, amplitude=amplitude, periods=count)
-    start = window_s - record["time"][0]
-    start = np.ceil(start * SAMPLE_RATE - 1e-9) / SAMPLE_RATE
+    record, start = settled_run(folder, capacitors, gain, frequency, window_s, periods,
+                                amplitude=amplitude)
     result = tone.tone(record["v3"], SAMPLE_RATE, frequency, start, periods, amplitude,
                        harmonics=False)
     return result["gain_db"]

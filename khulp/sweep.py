@@ -28,8 +28,6 @@ PASS_BAND_HZ = 20e3
 KEY_FREQUENCIES = (10e3, 20e3, 120e3)
 
 LINEARITY_HZ = 10e3
-# Plain floats, because model.run writes each value with repr() into an
-# iverilog -P option and iverilog keeps the default for "np.float64(...)".
 AMPLITUDES = [round(0.1 * step, 3) for step in range(1, 16)]
 OFFSETS = [round(-1.5 + 0.05 * step, 3) for step in range(61)]
 OFFSET_FIT_V = 0.5
@@ -94,12 +92,8 @@ def fundamental(window, cycles):
 def tone_point(folder, capacitors, gain, swing, frequency, cycles, samples, amplitude,
                thd=False):
     periods = window_cycles(cycles, samples, 64 if not thd else 2 * samples)
-    span = 2 * periods / frequency
-    count = int(np.ceil((SETTLE_S + span) * RATE)) + 2
-    record = model.run(folder, capacitors, float(gain), float(frequency),
-                       amplitude=float(amplitude),
-                       periods=count, swing=float(swing), name="sweep")
-    start = np.ceil((SETTLE_S - record["time"][0]) * RATE - 1e-9) / RATE
+    record, start = model.settled_run(folder, capacitors, gain, frequency, SETTLE_S, periods,
+                                      amplitude=amplitude, swing=swing, name="sweep")
     result = tone.tone(record["v3"], RATE, frequency, start, periods, amplitude,
                        harmonics=thd)
     vin = tone.coherent_window(record["vin"], RATE, frequency, start, 2 * periods)

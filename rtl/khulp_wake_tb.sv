@@ -17,7 +17,7 @@ module khulp_wake_tb;
     localparam real LIMIT_NS  = 250.0e3;        // release to ready
     localparam real BAND      = 0.01;           // settling, of the final value
     localparam real VIN       = 0.8;            // V about vcm
-    localparam real UNIT      = 0.2e-12;
+    localparam real OTA_GAIN  = 2000.0;         // nominal capacitors are the model's defaults
     localparam int  MODEL_RUN = 4000;           // reference clocks after release
     localparam real WATCHDOG  = 30.0e6;         // ns
 
@@ -57,13 +57,7 @@ module khulp_wake_tb;
         .ready   (ready)
     );
 
-    khulp_ladder #(
-        .CI1  (32 * UNIT), .CI2 (32 * UNIT), .CI3 (32 * UNIT),
-        .C1IN (UNIT),      .C1D (UNIT),      .C1C (UNIT),
-        .C2A  (2 * UNIT),  .C2B (UNIT),
-        .C3A  (2 * UNIT),  .C3D (UNIT),
-        .GAIN (2000.0)
-    ) ladder (
+    khulp_ladder #(.GAIN(OTA_GAIN)) ladder (
         .clk     (gclk),
         .int_rst (int_rst),
         .vin     (vin),
@@ -86,13 +80,7 @@ module khulp_wake_tb;
     real  settle_ns;
     bit   model_done = 1'b0;
 
-    khulp_ladder #(
-        .CI1  (32 * UNIT), .CI2 (32 * UNIT), .CI3 (32 * UNIT),
-        .C1IN (UNIT),      .C1D (UNIT),      .C1C (UNIT),
-        .C2A  (2 * UNIT),  .C2B (UNIT),
-        .C3A  (2 * UNIT),  .C3D (UNIT),
-        .GAIN (2000.0)
-    ) reference (
+    khulp_ladder #(.GAIN(OTA_GAIN)) reference (
         .clk     (reference_clk),
         .int_rst (reference_rst),
         .vin     (vin),
