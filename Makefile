@@ -95,13 +95,16 @@ MODEL_GAIN ?= 10000
 MODEL_ARGS := --gain $(MODEL_GAIN) $(if $(CELLS),--cells $(CELLS))
 RUN        ?= build/signoff/khulp
 
-.PHONY: model-sweep plots
+.PHONY: model-sweep plots cost
 
 model-sweep:
 	python3 -m khulp.sweep build/model $(MODEL_ARGS)
 
 plots: model-sweep
 	python3 -m khulp.plots --run $(RUN) --model build/model --out doc --label "$(RUN_LABEL)"
+
+cost:
+	python3 -m khulp.cost $(RUN)
 
 clean:
 	rm -rf build

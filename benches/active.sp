@@ -16,6 +16,7 @@ vsens   sens 0 sin({vdd/2} 1 10k 25.6u 0 0)
 .control
 save i(vsupa) i(vsupd) i(viref)
 tran 50n 40.1u 0 100n uic
+rusage time totiter accept rejected
 meas tran ia avg i(vsupa) from=35.1u to=40.1u
 meas tran id avg i(vsupd) from=35.1u to=40.1u
 meas tran ir avg i(viref) from=35.1u to=40.1u

@@ -45,6 +45,7 @@ xrstsw  adca rstadc mid 0   sg13_hv_nmos w=2u l=0.45u
 .control
 save v(adca) v(adcb) v(out) v(in)
 tran 50n 224u 0 100n
+rusage time totiter accept rejected
 let adc_hold_us       = adc_hold_s * 1e6
 let adc_first_hold_us = adc_first_hold_s * 1e6
 echo "adc_hold_us = $&adc_hold_us"

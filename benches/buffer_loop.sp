@@ -62,6 +62,7 @@ xlvh  ovh   vcmload
 .control
 save all
 ac dec 40 10 1g
+rusage time totiter accept rejected
 let pmmin = 360
 let gmin = 1000
 let gmarg = 1000

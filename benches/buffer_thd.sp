@@ -19,6 +19,7 @@ xch   hold 0 cap_cmim w=36.35u l=36.35u              $ 2 pF sample capacitor
 option reltol=1e-6 vntol=1e-9 abstol=1e-14
 save v(out)
 dc vin 0.7 2.7 1m
+rusage time totiter accept rejected
 let y = v(out)
 let h = 1m
 let npt = 256

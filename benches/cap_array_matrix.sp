@@ -40,6 +40,7 @@ set stray = 0
 foreach i 1 2 3 4 5 6 7 8 9 10
   alter v{$plates[$i]}_b acmag = 1
   ac lin 1 100k 100k
+  rusage time totiter accept rejected
   let value = imag(v{$plates[$i]}_t#branch) / omega
   set c_$plates[$i] = "$&value"
   foreach j 1 2 3 4 5 6 7 8 9 10

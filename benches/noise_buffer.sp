@@ -13,6 +13,7 @@ xcs    out 0 cap_cmim w=36.35u l=36.35u
 .noise v(out) vin dec 20 1 1g
 .control
 run
+rusage time totiter accept rejected
 setplot noise1
 wrdata buffer_noise.txt onoise_spectrum
 .endc

@@ -17,6 +17,7 @@ rdc    out inn 1g
 .noise v(out) vcm dec 20 1 1g
 .control
 run
+rusage time totiter accept rejected
 setplot noise1
 wrdata ota_noise.txt onoise_spectrum inoise_spectrum
 .endc

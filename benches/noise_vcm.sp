@@ -15,6 +15,7 @@ xdec   vcm 0 cap_cmim w=57.5u l=57.5u
 .noise v(vcm) vsup dec 20 1 1g
 .control
 run
+rusage time totiter accept rejected
 setplot noise1
 wrdata vcm_noise.txt onoise_spectrum
 .endc

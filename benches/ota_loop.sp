@@ -25,11 +25,11 @@ xnb4   ibias4 nref    0       0      sg13_hv_nmos w=4u l=2u
 * CI is one 32-unit plate, the load 6 units, the right plates 3 units behind
 * their switch. The inductor closes the loop at DC only, and vset places the
 * output at vcm + vset.
-* The sign-off options hang 10 Gohm on every node, which outweighs CI below
-* about 10 Hz and would otherwise set the 1 Hz loop gain. An ideal divider of
-* 0.86, the lowest feedback factor of the integrators, drives the virtual
-* ground through rdc instead. Its corner lies near 5 kHz, far below the
-* unity-gain frequency, so the phase margin is unchanged.
+* An ideal divider of 0.86, the lowest feedback factor of the integrators,
+* drives the virtual ground through rdc, so the 1 Hz loop gain is that of
+* the OTA in its own feedback factor and no leakage path sets it. Its corner
+* lies near 5 kHz, far below the unity-gain frequency, so the phase margin
+* is unchanged.
 rcm1   vmid   vcm1    1k
 x1     vcm1   inn1    o1      ibias1 vdda   0      ota
 vi1    out1   o1      dc 0 ac 0
@@ -106,6 +106,7 @@ alter vi2 acmag=1
 alter vi3 acmag=1
 alter vi4 acmag=1
 ac dec 20 1 1g
+rusage time totiter accept rejected
 
 alter vi1 acmag=0
 alter vi2 acmag=0
@@ -116,6 +117,7 @@ alter ii2 acmag=1
 alter ii3 acmag=1
 alter ii4 acmag=1
 ac dec 20 1 1g
+rusage time totiter accept rejected
 
 let loop1 = -1/(1-1/(2*(ac1.i(vi1)*ac2.v(out1)-ac1.v(out1)*ac2.i(vi1))+ac1.v(out1)+ac2.i(vi1)))
 let loop2 = -1/(1-1/(2*(ac1.i(vi2)*ac2.v(out2)-ac1.v(out2)*ac2.i(vi2))+ac1.v(out2)+ac2.i(vi2)))

@@ -151,6 +151,7 @@ save v(outmid) v(outlow) v(outhigh) v(vcm)
 option reltol=1e-5 trtol=1 vntol=1e-7
 let tend = tclose + tphase
 tran 0.1n $&tend 0 0.2n
+rusage time totiter accept rejected
 
 * Figures of each level
 * ngspice reads $level_ns as one variable, so the units come from variables.

@@ -17,6 +17,7 @@ vsens   sens 0 {vdd/2}
 .control
 save i(vsupa) i(vsupd) i(viref) v(iref) v(ready)
 tran 50n 50u 0 100n uic
+rusage time totiter accept rejected
 meas tran ia avg i(vsupa) from=40u to=50u
 meas tran id avg i(vsupd) from=40u to=50u
 meas tran ir avg i(viref) from=40u to=50u

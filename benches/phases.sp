@@ -62,6 +62,7 @@ xw2eb  p2eb  0  cparasitic c=10f
 * ----------------------------------------------------------------------------
 .control
 tran 2n 40u
+rusage time totiter accept rejected
 let half    = v(vdda)[0] / 2
 let gap     = 1
 let lead    = 1

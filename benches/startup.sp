@@ -49,6 +49,7 @@ xch   hold 0 cap_cmim w=36.35u l=36.35u              $ 2 pF sample capacitor
 .control
 save v(vcm) v(iref) i(va1) i(va2) i(va3) i(va4) i(va5) i(vddb) i(vddr) i(vdd) i(vai)
 tran 5n 40u
+rusage time totiter accept rejected
 let trel = 2u
 let worst = 0
 foreach sig i(va1) i(va2) i(va3) i(va4) i(va5) v(vcm)

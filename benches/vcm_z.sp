@@ -47,11 +47,13 @@ xcb2  tb   0   cap_cmim w=16.25u l=16.25u            $ 0.4 pF branch
 .control
 save v(vcm) i(vdd)
 ac dec 40 10k 200k
+rusage time totiter accept rejected
 let zmag = mag(v(vcm))
 let zmax = vecmax(zmag)
 echo "zout_max_ohm = $&zmax"
 
 tran 1n 11u
+rusage time totiter accept rejected
 let worst = 0
 foreach tedge 10.0e-6 10.25e-6
   let t0 = $tedge

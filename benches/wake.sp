@@ -12,10 +12,12 @@
 vsens   sens 0 {vdd/2+0.8}
 .include benches/filter_fixture.spice
 
-
+* The run ends 20 us after the ideal ladder is within 0.1% of the step, so
+* that the last 20 samples decide the final value.
 .control
-save v(adca) v(adcb) v(xdut.rst) v(ready) v(iref)
-tran 50n 300u 0 100n uic
+save v(adca) v(adcb) v(xdut.rst) v(ready) v(iref) v(vout)
+tran 50n 250u 0 100n uic
+rusage time totiter accept rejected
 meas tran release_s when v(xdut.rst)=1.5 fall=1
 meas tran ready_s when v(ready)=0.6 rise=1
 meas tran iref_min_v min v(iref)
@@ -31,5 +33,6 @@ echo "adc_first_hold_us = $&adc_first_hold_us"
 echo "iref_min_v = $&iref_min_v"
 echo "iref_max_v = $&iref_max_v"
 wrdata held.txt v(adca)-v(adcb)
+wrdata nodes.txt v(vout)
 .endc
 .end

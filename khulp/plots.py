@@ -26,9 +26,10 @@ TRANSISTOR_ROWS = (("function", 10e3, 1.0),
                    ("gain_20k", 20e3, 1.0),
                    ("atten_120k", 120e3, -1.0))
 
-THD_WINDOW_US = 250.0
+THD_WINDOW_US = 140.0
 THD_FREQUENCY = 10e3
 SETTLE_TOLERANCE = 0.01
+FINAL_TOLERANCE = 0.001
 
 
 # ----------------------------------------------------------------------------
@@ -154,17 +155,11 @@ def response_plot(run, model_folder, path):
 def spectrum_plot(run, path, corner="tt"):
     folder = Path(run) / "spec" / "thd10k" / corner
     figures = bench.printed_figures(folder / "run.log")
-    instants, samples = post.held_record(folder, figures)
-    start = (bench.figure(figures, "release_us") + THD_WINDOW_US) * 1e-6
-    offset = int(np.ceil((start - instants[0]) * post.SAMPLE_RATE - 1e-9))
-    period = int(round(post.SAMPLE_RATE / THD_FREQUENCY))
-    periods = (len(samples) - offset) // period
-    if periods < 2:
-        raise ValueError(f"{folder / 'held.txt'} holds {len(samples) - offset} samples after "
-                         f"the window start, fewer than two periods")
-    window = tone.coherent_window(samples[offset:], post.SAMPLE_RATE, THD_FREQUENCY, 0.0,
-                                  periods)
-    thd = tone.window_thd(samples[offset:], post.SAMPLE_RATE, THD_FREQUENCY, 0.0, periods)
+    start = post.window_start(figures, THD_WINDOW_US)
+    periods = 2
+    samples = post.node_samples(folder, figures, THD_FREQUENCY, start, periods // 2)[0][1]
+    window = tone.coherent_window(samples, post.SAMPLE_RATE, THD_FREQUENCY, 0.0, periods)
+    thd = tone.window_thd(samples, post.SAMPLE_RATE, THD_FREQUENCY, 0.0, periods)
 
     spectrum = np.abs(np.fft.rfft(window - np.mean(window)))
     level = 20 * np.log10(np.maximum(spectrum, 1e-30) / spectrum[periods])
@@ -184,7 +179,7 @@ def spectrum_plot(run, path, corner="tt"):
     axes.set_ylabel("level (dBc)")
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=8, loc="upper right")
-    axes.set_title(f"Held vout at {corner}, 2 Vpp {THD_FREQUENCY / 1e3:g} kHz tone, "
+    axes.set_title(f"vout at the ADC's hold, {corner}, 2 Vpp {THD_FREQUENCY / 1e3:g} kHz tone, "
                    f"THD {thd:.1f} dBc", fontsize=10)
     figure.text(0.01, 0.01, f"{run_label(run)}\n{periods} periods ({len(window)} samples "
                 f"at {post.SAMPLE_RATE / 1e6:g} MHz) from {THD_WINDOW_US:g} us after "
@@ -203,23 +198,23 @@ def wake_plot(run, path, corner="tt"):
     released = bench.figure(figures, "pd_release_us")
     ready = bench.figure(figures, "ready_rise_us")
     integrators = bench.figure(figures, "release_us")
-    instants, samples = post.held_record(folder, figures)
+    instants, samples = post.hold_record(folder, figures)
     times_us = instants * 1e6
 
     before = (times_us > integrators - 4) & (times_us < integrators)
     if np.count_nonzero(before) < 2:
-        raise ValueError(f"{folder / 'held.txt'} has no held samples just before the "
+        raise ValueError(f"{folder / 'nodes.txt'} has no samples just before the "
                          f"integrators' release")
     reference = float(np.mean(samples[before]))
     after = times_us > integrators
     settled = settle.settling_time(times_us[after], samples[after], reference,
-                                   tolerance=SETTLE_TOLERANCE)
+                                   tolerance=SETTLE_TOLERANCE, final_tolerance=FINAL_TOLERANCE)
     final = float(np.mean(samples[-20:]))
     band = SETTLE_TOLERANCE * abs(final - reference)
 
     figure, axes = plt.subplots(figsize=SIZE_IN)
     axes.step(times_us - released, samples, where="post", color="C0", linewidth=0.8,
-              label="held vout")
+              label="vout at the ADC's hold")
     axes.axhspan(final - band, final + band, color="C2", alpha=0.25,
                  label=f"{SETTLE_TOLERANCE:.0%} band, settled at {settled - released:.1f} us")
     axes.axvline(integrators - released, color="0.5", linestyle=":", linewidth=1,
@@ -229,7 +224,7 @@ def wake_plot(run, path, corner="tt"):
     axes.axvline(settled - released, color="C2", linestyle="-", linewidth=0.8)
     axes.set_xlim(0, times_us[-1] - released)
     axes.set_xlabel("time after power-down release (us)")
-    axes.set_ylabel("held vout (V)")
+    axes.set_ylabel("vout at the hold (V)")
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=7, loc="upper right")
     axes.set_title(f"Wake from power-down at {corner}", fontsize=10)

@@ -3,7 +3,7 @@
 # ============================================================================
 """Called by signoff after each run of a filter deck:
 
-    python3 -m khulp.post tone --frequency 10e3 --window-us 250 --periods 1 --thd --nodes
+    python3 -m khulp.post tone --frequency 120e3 --window-us 10 --periods 6 --attenuation --taper
     python3 -m khulp.post buffer --frequency 10e3 --window-us 20 --periods 1
     python3 -m khulp.post wake
     python3 -m khulp.post array
@@ -44,6 +44,22 @@ def hold_instant(figures, read_instant):
                            - bench.figure(figures, "adc_hold_us")) * 1e-6
 
 
+def window_start(figures, window_us):
+    """The first hold instant at or after release + window_us (s)."""
+    hold = bench.figure(figures, "adc_hold_us") * 1e-6
+    start_time = (bench.figure(figures, "release_us") + window_us) * 1e-6
+    return hold + np.ceil((start_time - hold) * SAMPLE_RATE - 1e-9) / SAMPLE_RATE
+
+
+def hold_record(folder, figures, column=0, columns=2):
+    """Hold instants of every conversion and a node of nodes.txt at each."""
+    instants, _ = held_record(folder, figures)
+    holds = hold_instant(figures, instants)
+    data = bench.waveform(folder / "nodes.txt", columns=columns)
+    return holds, tone.held_samples(data[:, 2 * column], data[:, 2 * column + 1], holds[0],
+                                    1 / SAMPLE_RATE, len(holds))
+
+
 def node_samples(folder, figures, frequency, start_time, periods):
     """[(name, samples)] of vout at the ADC's hold and of each integrator
     output at the end of its integrating phase, over the judged two windows,
@@ -65,20 +81,21 @@ def node_thd(nodes, frequency, periods):
         bench.say(f"thd_{name}_dbc", tone.window_thd(samples, SAMPLE_RATE, frequency, 0.0, 2 * periods))
 
 
-def window_shifts(nodes, held, frequency, periods):
+def window_shifts(nodes, held, frequency, periods, tapered=False):
     """Second window's tone minus the first's, in dB, for the held samples and
     for each node of node_samples: where a refused settling check arises."""
     for name, samples in [("held", held)] + nodes:
-        bench.say(f"window_shift_{name}_db", tone.window_shift_db(samples, SAMPLE_RATE, frequency, periods))
+        bench.say(f"window_shift_{name}_db",
+                  tone.window_shift_db(samples, SAMPLE_RATE, frequency, periods, tapered))
 
 
-def vcm_ripple_mv(folder, frequency, start_time, periods):
-    """Amplitude of the tone on vcm at the ADC's read instants, from vcm.txt."""
+def vcm_ripple_mv(folder, frequency, start_time, periods, tapered=False):
+    """Amplitude of the tone on vcm at the ADC's hold instants, from vcm.txt."""
     data = bench.waveform(folder / "vcm.txt")
     count = int(round(2 * periods * SAMPLE_RATE / frequency))
     samples = tone.held_samples(data[:, 0], data[:, 1], start_time, 1 / SAMPLE_RATE, count)
-    window = tone.coherent_window(samples, SAMPLE_RATE, frequency, 0.0, 2 * periods)
-    return abs(np.fft.rfft(window)[2 * periods]) * 2 / len(window) * 1e3
+    return tone.window_amplitude(samples, SAMPLE_RATE, frequency, 0.0, 2 * periods,
+                                 tapered) * 1e3
 
 
 def ldi_gain_db(folder, frequency):
@@ -88,6 +105,11 @@ def ldi_gain_db(folder, frequency):
 
 
 def tone_figures(arguments):
+    """Tone figures from vout at the ADC's hold, the sample that a bottom-plate
+    ADC stores; the held value after the switches open is printed beside them
+    as the bench ADC's own figures."""
+    if arguments.thd and arguments.taper:
+        raise ValueError("THD is read through untapered windows only")
     folder = bench.run_folder()
     figures = bench.printed_figures(folder / "run.log")
     release = bench.figure(figures, "release_us")
@@ -95,53 +117,84 @@ def tone_figures(arguments):
     if abs(release - tone_start) > RELEASE_SLIP_US:
         raise ValueError(f"tone starts at {tone_start} us but the integrators are released "
                          f"at {release} us")
-    instants, samples = held_record(folder, figures)
 
-    # window from the first sample at or after release + window start
-    start_time = (release + arguments.window_us) * 1e-6
-    offset = int(np.ceil((start_time - instants[0]) * SAMPLE_RATE - 1e-9))
-    if arguments.nodes or arguments.thd:
-        nodes = node_samples(folder, figures, arguments.frequency,
-                             hold_instant(figures, instants[offset]), arguments.periods)
+    first_hold = window_start(figures, arguments.window_us)
+    nodes = node_samples(folder, figures, arguments.frequency, first_hold, arguments.periods)
+    vout = nodes[0][1]
+    instants, held = held_record(folder, figures)
+    offset = int(round((first_hold - hold_instant(figures, instants[0])) * SAMPLE_RATE))
+    held = held[offset:offset + len(vout)]
+    if offset < 0 or len(held) < len(vout):
+        raise ValueError("held samples do not cover the window of vout at the hold")
     if arguments.nodes:
-        window_shifts(nodes, samples[offset:], arguments.frequency, arguments.periods)
-    result = tone.tone(samples[offset:], SAMPLE_RATE, arguments.frequency, 0.0,
-                       arguments.periods, AMPLITUDE_IN, harmonics=arguments.thd)
+        window_shifts(nodes, held, arguments.frequency, arguments.periods, arguments.taper)
+
+    result = tone.tone(vout, SAMPLE_RATE, arguments.frequency, 0.0, arguments.periods,
+                       AMPLITUDE_IN, harmonics=arguments.thd, tapered=arguments.taper)
+    held_gain = tone.window_gain_db(held, SAMPLE_RATE, arguments.frequency, 0.0,
+                                    2 * arguments.periods, AMPLITUDE_IN, arguments.taper)
     ideal = ldi_gain_db(folder, arguments.frequency)
     if arguments.attenuation:
         bench.say("atten_db", -result["gain_db"])
-        bench.say("vcm_ripple_mv", vcm_ripple_mv(folder, arguments.frequency,
-                                                 instants[offset], arguments.periods))
+        bench.say("atten_held_db", -held_gain)
+        bench.say("vcm_ripple_mv", vcm_ripple_mv(folder, arguments.frequency, first_hold,
+                                                 arguments.periods, arguments.taper))
     else:
         bench.say("gain_db", result["gain_db"])
+        bench.say("gain_held_db", held_gain)
     if arguments.thd:
         bench.say("thd_dbc", result["thd_dbc"])
-        node_thd(nodes, arguments.frequency, arguments.periods)
+        bench.say("thd_held_dbc", tone.window_thd(held, SAMPLE_RATE, arguments.frequency,
+                                                  0.0, 2 * arguments.periods))
+        node_thd(nodes[1:], arguments.frequency, arguments.periods)
     bench.say("ldi_gain_db", ideal)
     bench.say("ldi_error_db", abs(result["gain_db"] - ideal))
+    if arguments.offset:
+        output, ground = output_offset(folder, figures, vout, first_hold)
+        bench.say("offset_mv", output * 1e3)
+        bench.say("vcm_mid_mv", ground * 1e3)
     return result
 
 
+def output_offset(folder, figures, vout, first_hold):
+    """Mean of vout at the hold over the judged windows against 2 vcm - vin,
+    and vcm against vdd/2 (V). The sensor sits at vdd/2 and the windows hold
+    whole periods, so the tone drops out of both means."""
+    data = bench.waveform(folder / "vcm.txt")
+    vcm = tone.held_samples(data[:, 0], data[:, 1], first_hold, 1 / SAMPLE_RATE, len(vout))
+    middle = bench.figure(figures, "supply_v") / 2
+    ground = float(np.mean(vcm))
+    return float(np.mean(vout)) - (2 * ground - middle), ground - middle
+
+
 def wake_figures(arguments):
+    """Settling and ready margin from vout at the ADC's hold; the same from
+    the held values, as the bench ADC's own figures."""
     folder = bench.run_folder()
     netlist.require_extracted(folder / "cells.spice")
     figures = bench.printed_figures(folder / "run.log")
     released = bench.figure(figures, "pd_release_us")
     ready = bench.figure(figures, "ready_rise_us")
     integrators = bench.figure(figures, "release_us")
-    instants, samples = held_record(folder, figures)
-    times_us = instants * 1e6
+    instants, held = held_record(folder, figures)
+    holds, vout = hold_record(folder, figures)
 
-    before = (times_us > integrators - 4) & (times_us < integrators)
-    if np.count_nonzero(before) < 2:
-        raise ValueError("no held samples just before the integrators' release")
-    reference = float(np.mean(samples[before]))
-    after = times_us > integrators
-    settled = settle.settling_time(times_us[after], samples[after], reference,
-                                   tolerance=arguments.tolerance)
-    bench.say("settle_us", settled - released)
+    settled = {}
+    for name, times, samples in (("vout", holds, vout), ("held", instants, held)):
+        times_us = times * 1e6
+        before = (times_us > integrators - 4) & (times_us < integrators)
+        if np.count_nonzero(before) < 2:
+            raise ValueError("no samples just before the integrators' release")
+        reference = float(np.mean(samples[before]))
+        after = times_us > integrators
+        settled[name] = settle.settling_time(times_us[after], samples[after], reference,
+                                             tolerance=arguments.tolerance,
+                                             final_tolerance=arguments.final_tolerance)
+    bench.say("settle_us", settled["vout"] - released)
     bench.say("ready_us", ready - released)
-    bench.say("ready_margin_us", ready - settled)
+    bench.say("ready_margin_us", ready - settled["vout"])
+    bench.say("settle_held_us", settled["held"] - released)
+    bench.say("ready_margin_held_us", ready - settled["held"])
 
 
 def buffer_figures(arguments):
@@ -178,7 +231,9 @@ def array_figures(arguments):
     bench.say("array_wiring_caps", netlist.require_extracted(folder / "cells.spice"))
 
 
-def main(argv=None):
+def argument_parser():
+    """The parser of every post command; the command benches read their
+    figures through it, so that each option has its default."""
     parser = argparse.ArgumentParser(prog="khulp.post")
     commands = parser.add_subparsers(dest="command", required=True)
     tone_parser = commands.add_parser("tone")
@@ -188,14 +243,22 @@ def main(argv=None):
     tone_parser.add_argument("--thd", action="store_true")
     tone_parser.add_argument("--attenuation", action="store_true")
     tone_parser.add_argument("--nodes", action="store_true")
+    tone_parser.add_argument("--offset", action="store_true")
+    tone_parser.add_argument("--taper", action="store_true",
+                             help="Blackman-Harris windows with the mean removed")
     buffer_parser = commands.add_parser("buffer")
     buffer_parser.add_argument("--frequency", type=float, required=True)
     buffer_parser.add_argument("--window-us", type=float, required=True)
     buffer_parser.add_argument("--periods", type=int, required=True)
     wake_parser = commands.add_parser("wake")
-    commands.add_parser("array")
     wake_parser.add_argument("--tolerance", type=float, default=0.01)
-    arguments = parser.parse_args(argv)
+    wake_parser.add_argument("--final-tolerance", type=float, default=0.001)
+    commands.add_parser("array")
+    return parser
+
+
+def main(argv=None):
+    arguments = argument_parser().parse_args(argv)
     try:
         {"tone": tone_figures, "buffer": buffer_figures, "wake": wake_figures,
          "array": array_figures}[arguments.command](arguments)

@@ -4,6 +4,11 @@
 """Gain and harmonic distortion of a tone, by DFT over coherent windows of
 the bench ADC's held samples. Two consecutive windows must agree, so a
 window that still holds the start-up transient is refused.
+
+A window may be tapered (4-term Blackman-Harris, periodic), with its mean
+removed first. A coherent tone reads the same through the taper, while
+content five or more bins away, such as the 19.1 kHz start-up ring beside a
+120 kHz tone and the output's DC level, falls under its -92 dB sidelobes.
 """
 
 import numpy as np
@@ -11,6 +16,8 @@ import numpy as np
 AGREE_GAIN_DB = 0.01
 AGREE_HARMONIC = 1e-4          # -80 dBc
 HARMONICS = 10
+BLACKMAN_HARRIS = (0.35875, 0.48829, 0.14128, 0.01168)
+TAPER_MIN_CYCLES = 5           # the tone five bins from DC, past the main lobe
 
 
 class NotSettled(ValueError):
@@ -32,8 +39,20 @@ def held_samples(time, value, first, period, count):
     return np.interp(instants, time, value)
 
 
-def _bins(window, cycles):
-    spectrum = np.fft.rfft(window) * 2 / len(window)
+def taper(count):
+    """Periodic 4-term Blackman-Harris window of count samples."""
+    phase = 2 * np.pi * np.arange(count) / count
+    return sum((-1) ** k * a * np.cos(k * phase) for k, a in enumerate(BLACKMAN_HARRIS))
+
+
+def _bins(window, cycles, tapered=False):
+    if tapered and cycles < TAPER_MIN_CYCLES:
+        raise ValueError(f"a tapered window needs at least {TAPER_MIN_CYCLES} periods, "
+                         f"not {cycles}")
+    weights = taper(len(window)) if tapered else np.ones(len(window))
+    if tapered:
+        window = window - np.mean(window)
+    spectrum = np.fft.rfft(window * weights) * 2 / np.sum(weights)
     top = min(HARMONICS, (len(spectrum) - 1) // cycles)
     return np.array([spectrum[cycles * h] for h in range(1, top + 1)])
 
@@ -60,22 +79,25 @@ def coherent_window(samples, sample_rate, frequency, start_s, periods):
     return np.asarray(samples[first:first + count], dtype=float)
 
 
-def _window_pair(samples, sample_rate, frequency, start_s, periods):
+def _window_pair(samples, sample_rate, frequency, start_s, periods, tapered=False):
     """Bins of two consecutive coherent windows of `periods` each."""
     span = periods / frequency
     first = coherent_window(samples, sample_rate, frequency, start_s, periods)
     second = coherent_window(samples, sample_rate, frequency, start_s + span, periods)
-    return _bins(first, periods), _bins(second, periods)
+    return _bins(first, periods, tapered), _bins(second, periods, tapered)
 
 
-def tone(samples, sample_rate, frequency, start_s, periods, amplitude_in, harmonics=True):
+def tone(samples, sample_rate, frequency, start_s, periods, amplitude_in, harmonics=True,
+         tapered=False):
     """Gain (dB) and THD (dBc) over two consecutive windows of `periods` each.
     Their gains must agree within AGREE_GAIN_DB and, where harmonics are
     judged, their harmonics within AGREE_HARMONIC of the fundamental."""
     if amplitude_in <= 0:
         raise ValueError("input amplitude must be positive")
-    bins_first, bins_second = _window_pair(samples, sample_rate, frequency, start_s, periods)
-    bins = _bins(coherent_window(samples, sample_rate, frequency, start_s, 2 * periods), 2 * periods)
+    bins_first, bins_second = _window_pair(samples, sample_rate, frequency, start_s, periods,
+                                           tapered)
+    bins = _bins(coherent_window(samples, sample_rate, frequency, start_s, 2 * periods),
+                 2 * periods, tapered)
     fundamental = abs(bins[0])
     if fundamental <= 0:
         raise ValueError("no tone at the fundamental")
@@ -96,19 +118,39 @@ def tone(samples, sample_rate, frequency, start_s, periods, amplitude_in, harmon
     }
 
 
-def window_thd(samples, sample_rate, frequency, start_s, periods):
+def window_thd(samples, sample_rate, frequency, start_s, periods, tapered=False):
     """THD (dBc) of one coherent window, with no settling check, for nodes
     that are read beside the judged samples."""
-    bins = _bins(coherent_window(samples, sample_rate, frequency, start_s, periods), periods)
+    bins = _bins(coherent_window(samples, sample_rate, frequency, start_s, periods), periods,
+                 tapered)
     if abs(bins[0]) <= 0:
         raise ValueError("no tone at the fundamental")
     return _thd_dbc(bins)
 
 
-def window_shift_db(samples, sample_rate, frequency, periods):
+def window_amplitude(samples, sample_rate, frequency, start_s, periods, tapered=False):
+    """Amplitude of the tone in one coherent window, with no settling check."""
+    bins = _bins(coherent_window(samples, sample_rate, frequency, start_s, periods), periods,
+                 tapered)
+    return abs(bins[0])
+
+
+def window_gain_db(samples, sample_rate, frequency, start_s, periods, amplitude_in,
+                   tapered=False):
+    """Gain (dB) of one coherent window, with no settling check, for samples
+    that are printed beside the judged ones."""
+    if amplitude_in <= 0:
+        raise ValueError("input amplitude must be positive")
+    amplitude = window_amplitude(samples, sample_rate, frequency, start_s, periods, tapered)
+    if amplitude <= 0:
+        raise ValueError("no tone at the fundamental")
+    return 20 * np.log10(amplitude / amplitude_in)
+
+
+def window_shift_db(samples, sample_rate, frequency, periods, tapered=False):
     """Tone of the second window of `periods` minus that of the first, in dB,
     with no settling check: the quantity that tone() holds to AGREE_GAIN_DB."""
-    first, second = _window_pair(samples, sample_rate, frequency, 0.0, periods)
+    first, second = _window_pair(samples, sample_rate, frequency, 0.0, periods, tapered)
     if abs(first[0]) <= 0 or abs(second[0]) <= 0:
         raise ValueError("no tone at the fundamental")
     return 20 * np.log10(abs(second[0]) / abs(first[0]))

@@ -87,7 +87,8 @@ def test_missing_echo_fails():
 # tone bench deck assembly
 # ----------------------------------------------------------------------------
 def test_deck_text_puts_header_after_title():
-    text = tone_bench.deck_text("tone20k", "/run/header.spice", "/run/cells.spice")
+    text = tone_bench.deck_text("tone20k", "/run/header.spice", "/run/cells.spice",
+                                {"preroll": "/run/preroll.spice"})
     lines = text.splitlines()
     assert lines[1] == ".include /run/header.spice"
     assert lines[2] == ".include /run/cells.spice"

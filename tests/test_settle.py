@@ -55,3 +55,12 @@ def test_garbled_input_fails(bad):
         values = values + np.linspace(0, 1, 100)
     with pytest.raises(ValueError):
         settle.settling_time(instants, values, 1.65 if bad != "flat" else 1.0)
+
+
+def test_final_value_decided_to_its_own_tolerance():
+    # the last 20 of 100 samples still move by about 0.6% of the step
+    instants = np.arange(100) * 1e-6
+    values = 1.65 + 0.8 * (1 - np.exp(-instants / TAU))
+    assert settle.settling_time(instants, values, 1.65) > 0
+    with pytest.raises(ValueError, match="final value"):
+        settle.settling_time(instants, values, 1.65, final_tolerance=0.001)

@@ -64,6 +64,42 @@ def test_120k_window_rejects_dc():
         pytest.approx(20 * np.log10(level), abs=1e-3)
 
 
+def ringing(count, level=2e-3, frequency=19.3e3, decay_s=33e-6, first=60e-6):
+    """The ladder's start-up ring: 19.3 kHz decaying with its pole pair."""
+    time = first + np.arange(count) / RATE
+    return level * np.exp(-time / decay_s) * np.sin(2 * np.pi * frequency * time + 0.7)
+
+
+def test_taper_reads_a_coherent_tone_unchanged():
+    level = 2.3e-3
+    base = sine(120e3, level, 100, offset=1.65)
+    plain = tone.tone(base, RATE, 120e3, 0.0, 6, 1.0, harmonics=False)["gain_db"]
+    tapered = tone.tone(base, RATE, 120e3, 0.0, 6, 1.0, harmonics=False, tapered=True)["gain_db"]
+    assert tapered == pytest.approx(plain, abs=1e-9)
+    assert tapered == pytest.approx(20 * np.log10(level), abs=1e-6)
+
+
+def test_taper_keeps_the_start_up_ring_out_of_the_120k_bin():
+    level = 2.3e-3
+    samples = sine(120e3, level, 100, offset=1.65) + ringing(100)
+    with pytest.raises(tone.NotSettled):
+        tone.tone(samples, RATE, 120e3, 0.0, 3, 1.0, harmonics=False)
+    result = tone.tone(samples, RATE, 120e3, 0.0, 6, 1.0, harmonics=False, tapered=True)
+    assert result["gain_db"] == pytest.approx(20 * np.log10(level), abs=1e-3)
+
+
+def test_taper_still_refuses_a_changing_tone():
+    samples = sine(120e3, 2.3e-3, 100, offset=1.65)
+    samples[50:] = 1.65 + 1.01 * (samples[50:] - 1.65)
+    with pytest.raises(tone.NotSettled):
+        tone.tone(samples, RATE, 120e3, 0.0, 6, 1.0, harmonics=False, tapered=True)
+
+
+def test_taper_needs_five_periods():
+    with pytest.raises(ValueError, match="at least 5 periods"):
+        tone.tone(sine(120e3, 0.1, 100), RATE, 120e3, 0.0, 3, 1.0, harmonics=False, tapered=True)
+
+
 def test_incoherent_window_fails():
     with pytest.raises(ValueError, match="whole number"):
         tone.tone(sine(120e3, 0.1, 200), RATE, 120e3, 0.0, 2, 1.0)
