@@ -20,7 +20,7 @@ vsens   sens 0 sin({vdd/2} 1 120k {t_tone} 0 0)
 
 .control
 save v(adca) v(adcb) v(xdut.rst) v(xdut.vcm) v(vout) v(xdut.v3) v(xdut.xladder.v1) v(xdut.xladder.v2)
-tran 50n 137u 0 100n uic
+tran 50n 187u 0 100n uic
 rusage time totiter accept rejected
 meas tran release_s when v(xdut.rst)=1.5 fall=1
 let release_us        = release_s * 1e6

@@ -16,11 +16,11 @@ The whole-filter decks stopped at the operating point ("timestep too
 small", NaN on the reference mirror). In power-down every OTA and buffer is
 fully off, so most analog nodes are held only by leakage. Pull-ups on the
 ibias pins (in ``bias``) now hold every reference diode at vdda in
-power-down, and the configuration adds 10 Gohm from every node to ground
-(``rshunt``), which was enough at ``tt`` but not at ``slow``. The filter
-decks therefore ramp the supplies from zero in 0.2 us and run with ``uic``.
-The shunts add at most about 0.33 nA for each node near vdda to the
-power-down figure, so that figure reads high, never low.
+power-down. A shunt of 10 Gohm from every node to ground (``rshunt``) was
+enough at ``tt`` but not at ``slow``, so the filter decks ramp the supplies
+from zero in 0.2 us and run with ``uic``. The shunts were later found to
+set the output offset and part of the power-down current, and are gone
+from the configuration (section 5.1).
 
 1.2 Simulation cost
 -------------------

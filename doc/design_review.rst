@@ -8,7 +8,11 @@ by a worked case and the plan was changed to carry the fix. The table names
 the test or run of this repository that covers each finding. Findings 11
 and 12 come from a second reading of the plan and the specification, and
 findings 13 to 18 from a review of the first transistor cut, whose long
-benches were rerun with node saves.
+benches were rerun with node saves. Findings 19 to 26 come from a review of
+the corners, the drawn array and the model, and of a sign-off run that no
+longer fitted in CI's time. Of these, findings 21 to 24 (supply rejection,
+the phase generator's logic depths, the buffer's block bench and the
+crossings) are not yet carried out and are not in the table.
 
 1. Findings
 ===========
@@ -201,3 +205,65 @@ following table.
      - Packages pinned, the note says 10 Gohm, and the three noise decks
        are files in ``benches/`` that ``khulp.noise_bench`` fills in.
      - ``.ci/run`` on a clean clone.
+   * - 19
+     - The whole run took 111 min on 8 cores, 9 min inside the limit of a CI
+       run, and the cheaper solver settings move the THD: chgtol 1e-13
+       moves vout's THD at ``tt`` from -74.3 to -72.5 dBc, and with
+       xtrtol 20 to -71.1 dBc, and both stall at ``slow``.
+     - high
+     - The settings stay at reltol 1e-4 with gear. The run is shortened
+       through the lengths of the decks (finding 26), and every simulation
+       prints its CPU time and time points (``rusage``), which
+       ``make cost`` gathers into a table by bench and corner.
+     - The convergence pair of ``thd10k`` at ``tt``, repeated at reltol
+       3.3e-5 on the new deck (KHULP Design Notes, section 5.6); the CI
+       run's cost table in the README.
+   * - 20
+     - The tone rows read the held value after the bench ADC's switches
+       open, which carries the solver's charge error on the bench switch
+       (jumps of up to 180 uV at reltol 1e-4), so the 120 kHz windows were
+       refused at ``slow`` and ``fast`` while vout at the hold moved by
+       0.003 dB.
+     - high
+     - Every tone figure, and the wake figures, read vout at the ADC's hold
+       instant, 2 ns before the bottom plate opens. The held value is
+       printed beside as the bench ADC's own figure (``gain_held_db``,
+       ``thd_held_dbc``, ``atten_held_db``, ``settle_held_us``).
+     - ``atten_120k`` and ``ldi_120k`` at every corner at the committed
+       settings; ``tests/test_post.py`` (a held value that jumps moves only
+       the held figure).
+   * - 25
+     - The configuration's ``rshunt=1e10`` put 10 Gohm from every node to
+       ground, the internal node of every cap_cmim unit included. Each
+       virtual ground carried about 35 of them, about 5.6 nA at 1.65 V,
+       and v3 settled 23.9 mV above vcm at ``tt`` with a DC input at vdd/2,
+       against 4.8 mV below it without the shunts. The power-down current
+       at ``fast`` read 0.268 uA with them and 0.060 uA without.
+     - high
+     - No shunt in the filter configuration. Every filter deck starts from
+       ramped supplies with ``uic``, and every block bench converges
+       without one. The tone decks print the output offset against
+       2 vcm - vin and vcm against vdd/2.
+     - Every row at every corner in the CI run without the shunts, against
+       the CI run of 24 Dec 20:10 UTC with them (KHULP Design Notes,
+       section 5.1); ``offset_mv`` and ``vcm_mid_mv`` of ``thd10k`` and
+       ``tone20k``.
+   * - 26
+     - The decks' lengths came from start-up transients, not from the
+       solver: the 10, 20 and 120 kHz decks waited 250 to 280 us after the
+       release for the tone's own transient and for the release transient
+       of the offset, both ringing at the 19.1 kHz, 32.5 us pole pair, and
+       the wake deck ran 95 us past ready. One whole run cost about
+       540 CPU-minutes.
+     - high
+     - The 10 and 20 kHz tones carry a pre-roll of eight half-sine terms,
+       solved in the bench from the run's own array, that brings the LDI
+       ladder onto the tone's steady state at its end. The 120 kHz tone
+       starts at a zero crossing, and its windows are four-term
+       Blackman-Harris over 6 periods with the mean removed. The wake deck
+       ends 20 us after the ideal ladder has settled to 0.1%.
+     - ``tests/test_preroll.py`` (the ladder after the pre-roll within
+       1e-12 of the steady state; coefficients of the nominal array leave
+       more than 1e-4 on a skewed one; input and state peaks refused past
+       their range); each shortened deck against a longer run of the same
+       deck at every corner (KHULP Design Notes, section 5.5).

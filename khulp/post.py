@@ -3,7 +3,7 @@
 # ============================================================================
 """Called by signoff after each run of a filter deck:
 
-    python3 -m khulp.post tone --frequency 120e3 --window-us 10 --periods 6 --attenuation --taper
+    python3 -m khulp.post tone --frequency 120e3 --window-us 60 --periods 6 --attenuation --taper
     python3 -m khulp.post buffer --frequency 10e3 --window-us 20 --periods 1
     python3 -m khulp.post wake
     python3 -m khulp.post array
