@@ -26,10 +26,12 @@ let release_us        = release_s * 1e6
 let ready_rise_us     = ready_s * 1e6
 let pd_release_us     = pd_release_s * 1e6
 let adc_first_hold_us = adc_first_hold_s * 1e6
+let adc_hold_us       = adc_hold_s * 1e6
 echo "release_us = $&release_us"
 echo "ready_rise_us = $&ready_rise_us"
 echo "pd_release_us = $&pd_release_us"
 echo "adc_first_hold_us = $&adc_first_hold_us"
+echo "adc_hold_us = $&adc_hold_us"
 echo "iref_min_v = $&iref_min_v"
 echo "iref_max_v = $&iref_max_v"
 wrdata held.txt v(adca)-v(adcb)

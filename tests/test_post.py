@@ -275,3 +275,11 @@ def test_wake_refuses_a_final_value_not_yet_decided(tmp_path, monkeypatch):
     wake_run(tmp_path, monkeypatch, lambda t: 0.0, duration=170e-6)
     assert post.main(["wake"]) == 1
     assert post.main(["wake", "--final-tolerance", "0.01"]) == 0
+
+
+@pytest.mark.parametrize("deck", ["wake", "tone120k", "tone20k", "thd10k"])
+def test_filter_decks_print_the_figures_their_post_reads(deck):
+    """The posts read the release and both ADC instants from the run log."""
+    text = (tone_bench.BENCHES / f"{deck}.sp").read_text()
+    for figure in ("release_us", "adc_first_hold_us", "adc_hold_us"):
+        assert f'echo "{figure} = $&{figure}"' in text, figure
