@@ -130,8 +130,9 @@ sign-off: tt (3.3 V, 27 C), slow (ss devices, 3.0 V, -40 C, worst-case
 passives) and fast (ff devices, 3.6 V, 85 C, best-case passives). Transistor
 figures come from the filter with the capacitor array extracted from its
 layout and every other block as a schematic with estimated wire loads.
-Unless a row says otherwise they come from the CI run of 24 Dec 2026, 20:10
-to 22:02 UTC (commit 3e62923). All figures are untrimmed.
+Unless a row says otherwise they come from the CI run of 26 Dec 2026
+(commit 51bb677), and every tone figure reads vout at the ADC's hold
+instant. All figures are untrimmed.
 
 .. list-table::
    :header-rows: 1
@@ -143,49 +144,55 @@ to 22:02 UTC (commit 3e62923). All figures are untrimmed.
      - Limit
      - Source
    * - Gain, 2 Vpp 10 kHz (dB)
-     - -0.992
-     - -0.998
-     - -0.990
+     - no figure (a)
+     -
+     -
      - -1.6 to -0.4
-     - transistors
+     - transistors (a)
    * - Gain, 2 Vpp 20 kHz (dB)
+     - -1.189
      - -1.191
-     - -1.194
-     - -1.196
+     - -1.193
      - -1.6 to -0.4
      - transistors
    * - Gain, 20 kHz, 3 mismatch samples (dB)
-     - -1.213 to -1.187
+     - -1.208 to -1.185
      -
      -
      - -1.6 to -0.4
      - transistors
    * - Attenuation at 120 kHz (dB)
-     - 52.84
-     - 52.83
-     - 52.85
+     - 52.81
+     - 52.80
+     - 52.96
      - at least 40
-     - transistors, CI run of 24 Dec 14:49 UTC (commit 4ada329), 120 kHz deck at reltol 1e-5 (a)
-   * - THD, 2 Vpp 10 kHz through 1 kohm (dBc)
-     - -72.6
-     - -67.6
-     - -76.9
-     - at most -60
      - transistors
+   * - THD, 2 Vpp 10 kHz through 1 kohm, vout at the ADC's hold (dBc)
+     - no figure (a)
+     -
+     -
+     - at most -60
+     - transistors (a)
+   * - THD, the same, held samples of the bench ADC (dBc)
+     - no figure (a)
+     -
+     -
+     -
+     - transistors (a)
    * - Model gain, 20 kHz (dB)
      - -1.180
      - -1.181
-     - -1.183
+     - -1.182
      -
-     - model at the extracted ratios and the corner's OTA gain (79.4 to 82.9 dB)
+     - model at the extracted ratios and the corner's OTA gain (79.7 to 83.4 dB)
    * - Model against transistors, 20 kHz (dB)
+     - 0.009
      - 0.011
-     - 0.013
-     - 0.014
+     - 0.011
      - at most 0.3
      - model and transistors
    * - Model against transistors, 3 mismatch samples (dB)
-     - 0.007 to 0.033
+     - 0.005 to 0.029
      -
      -
      - at most 0.3
@@ -197,37 +204,37 @@ to 22:02 UTC (commit 3e62923). All figures are untrimmed.
      -
      - scipy LDI function at the extracted ratios
    * - Transistors against LDI response, 10 kHz (dB)
-     - 0.004
-     - 0.003
-     - 0.005
+     - no figure (a)
+     -
+     -
      - at most 0.3
-     - transistors and LDI function
+     - transistors and LDI function (a)
    * - Transistors against LDI response, 20 kHz (dB)
+     - 0.012
      - 0.015
      - 0.017
-     - 0.020
      - at most 0.3
      - transistors and LDI function
    * - Transistors against LDI response, 120 kHz (dB)
-     - 0.040
-     - 0.035
-     - 0.048
+     - 0.009
+     - 0.002
+     - 0.158
      - at most 0.3
-     - as attenuation at 120 kHz (a)
+     - transistors and LDI function
    * - Ready after power-down release (us)
      - 200.6
      - 200.6
      - 200.6
      - at most 250
-     - transistors and sequencer
+     - transistors and sequencer (b)
    * - Ready after 1% settling of vout (us)
-     - 51.8
-     - 51.8
-     - 51.8
+     - 53.0
+     - 53.0
+     - 53.0
      - at least 0
      - transistors and sequencer
    * - Active current, vdda, vddd and iref (mA)
-     - 0.417
+     - 0.416
      -
      -
      - at most 0.7
@@ -235,25 +242,25 @@ to 22:02 UTC (commit 3e62923). All figures are untrimmed.
    * - Power-down current, clock gated (uA)
      -
      -
-     - 0.268
+     - 0.060
      - at most 1
      - transistors
    * - Dynamic range, 20 kHz (dB)
-     - 74.79
-     - 75.92
-     - 73.89
+     - 74.49
+     - 75.66
+     - 73.58
      - at least 72
      - estimate (section 7)
    * - Bias and vcm start-up to 1% (us)
      - 4.39
-     - 5.25
+     - 5.23
      - 3.61
      - at most 20
      - transistors
    * - OTA DC loop gain over vcm +- 1.05 V (dB)
-     - 81.6
-     - 80.3
-     - 78.1
+     - 82.1
+     - 80.6
+     - 78.4
      - at least 66
      - OTA block
    * - vcm output impedance, 10 to 200 kHz (ohm)
@@ -263,20 +270,19 @@ to 22:02 UTC (commit 3e62923). All figures are untrimmed.
      - at most 100
      - vcm buffer block
 
-(a) At the committed simulator settings (reltol 1e-4) the bench ADC's hold
-transfer jumps by up to 180 uV between samples, and the two-window settling
-check refuses the 120 kHz figure at slow and fast. The figures in the table
-come from a whole CI run with that deck at reltol 1e-5 (KHULP Design Notes,
-section 3.10). At reltol 1e-4 the tt figures are 52.76 dB and 0.036 dB.
+(a) The CI run's 10 kHz runs passed their time-out, so the 10 kHz rows
+have no figure at the committed deck yet (KHULP Design Notes, section 5.8).
+
+(b) From the CI run's waveforms, posted again with the ADC's hold instant
+that the wake deck now prints (KHULP Design Notes, section 5.9).
 
 5. Typical curves
 =================
 
 The frequency response of the transistors, the scipy LDI function and the
 model is shown in the figure below. The transistor points come from the CI
-run of section 4. Its 120 kHz row has no value in that run's table,
-because the settling check refused slow and fast, so no 120 kHz point is
-plotted. The model curve comes from ``make model-sweep`` at the nominal
+run of 24 Dec 20:10 UTC (commit 3e62923), which had no 120 kHz value, so no
+120 kHz point is plotted. The model curve comes from ``make model-sweep`` at the nominal
 capacitors and an OTA gain of 80 dB.
 
 .. image:: response.png
@@ -351,9 +357,12 @@ The following have not been verified:
 * only the capacitor array is drawn and extracted. Every other block is a
   schematic with estimated wire loads, and the macro has no top-level
   layout.
-* the 120 kHz rows at the committed simulator settings, at slow and fast
-  (section 4, note a).
-* the THD stretch goal of -70 dBc at slow (-67.6 dBc).
+* the THD stretch goal of -70 dBc at slow (-68.2 dBc with the shunts and the old deck; no figure of the committed deck yet).
+* the 10 kHz rows and the wake rows in a whole CI run at the committed
+  decks (section 4, notes a and b).
+* the convergence pair of the new 10 kHz deck and the pairs of the 10 kHz,
+  120 kHz and wake decks against longer runs that are not yet recorded
+  (KHULP Design Notes, section 5.5).
 * the sequencer's timing comes from the OpenROAD flow on sg13g2_stdcell
   at its slow and fast Liberty corners, not from a drawn macro.
 * the board filter of section 6.1.

@@ -236,13 +236,13 @@ extracted array and the final OTA, read the figures below. The THD of vout
 at the ADC's hold and of each integrator output at the end of its phase is
 printed beside the THD of the held samples.
 
-========== ========= ========= ========= ========= ========= =========
-Corner     gain (dB) held      vout      v3        v2        v1
-========== ========= ========= ========= ========= ========= =========
-tt         -0.992    -72.6     -74.3     -79.1     -75.7     -74.4
-slow       -0.998    -67.6     -68.2     -81.0     -78.1     -76.9
-fast       -0.991    -76.9     -78.1     -78.5     -75.3     -75.8
-========== ========= ========= ========= ========= ========= =========
+====== ========= ===== ===== ===== ===== =====
+Corner gain (dB) held  vout  v3    v2    v1
+====== ========= ===== ===== ===== ===== =====
+tt     -0.992    -72.6 -74.3 -79.1 -75.7 -74.4
+slow   -0.998    -67.6 -68.2 -81.0 -78.1 -76.9
+fast   -0.991    -76.9 -78.1 -78.5 -75.3 -75.8
+====== ========= ===== ===== ===== ===== =====
 
 THD figures are in dBc. ``thd_10k`` (-60 dBc) is met at every corner, where
 the old window read -42.6, -40.5 and -47.9 dBc. The stretch row
@@ -277,18 +277,18 @@ without looser charge and current tolerances (section 3.2). ``ota_loop``
 was run again at every crossing on the final OTA. The table below gives the
 main figures.
 
-============== ====== ====== ====== ======= ======= ========= ============
-Crossing       OTA PM OTA    Buffer vcm     Startup Non-      ``buffer_kick``
-               (deg)  gain   PM     Zout    (us)    overlap   vout THD
-                      (dB)   (deg)  (ohm)           (ns)      (dBc)
-============== ====== ====== ====== ======= ======= ========= ============
-ss, 3.6 V, -40 68.4   83.2   75.4   39.0    5.24    15.5      -83.4
-ss, 3.0 V, 85  71.4   76.5   78.0   62.7    5.36    29.1      -81.6
-ff, 3.0 V, 85  67.7   73.9   69.1   47.6    3.62    20.7      -81.2
-ff, 3.6 V, -40 64.8   82.1   71.1   29.6    3.53    11.2      -89.0
-ss, bcs R C    65.8   79.3   73.8   33.1    3.54    16.6      -83.6
-ff, wcs R C    71.0   82.2   76.2   56.3    5.35    19.6      -85.0
-============== ====== ====== ====== ======= ======= ========= ============
+============== ====== ==== ====== ===== ======= ======= ===============
+Crossing       OTA PM OTA  Buffer vcm   Startup Non-    ``buffer_kick``
+               (deg)  gain PM     Zout  (us)    overlap vout THD
+                      (dB) (deg)  (ohm)         (ns)    (dBc)
+============== ====== ==== ====== ===== ======= ======= ===============
+ss, 3.6 V, -40 68.4   83.2 75.4   39.0  5.24    15.5    -83.4
+ss, 3.0 V, 85  71.4   76.5 78.0   62.7  5.36    29.1    -81.6
+ff, 3.0 V, 85  67.7   73.9 69.1   47.6  3.62    20.7    -81.2
+ff, 3.6 V, -40 64.8   82.1 71.1   29.6  3.53    11.2    -89.0
+ss, bcs R C    65.8   79.3 73.8   33.1  3.54    16.6    -83.6
+ff, wcs R C    71.0   82.2 76.2   56.3  5.35    19.6    -85.0
+============== ====== ==== ====== ===== ======= ======= ===============
 
 Every row holds at every crossing. The OTA's phase margin at ff, 3.6 V and
 -40 C was 59.98 deg before its mirror was shortened, and the row
@@ -380,3 +380,212 @@ the first clock edge. This is a simulation effect of the usual
 asynchronous-reset form. The wake testbench drives rst_n low at time zero
 as a nonblocking update, so the clear sees an edge, and the sequencer is
 unchanged.
+
+5. Length of the sign-off run
+=============================
+
+5.1 Solver shunts
+-----------------
+The configuration's ``rshunt=1e10`` put 10 Gohm from every node to ground,
+the internal node of every cap_cmim unit included. Each virtual ground
+carried about 35 of them, which drain about 5.6 nA at 1.65 V, and every
+integrator balanced that current with a DC offset. The shunts are gone from
+the configuration. The filter decks start from ramped supplies with
+``uic``, so no operating point needs them, and every block bench converged
+without them, ``startup``, ``vcm_z`` and ``buffer_kick`` through ngspice's
+transient fallback (listed as open). The table below gives the main figures
+of the CI run with the shunts (commit 3e62923, 24 Dec 20:10 UTC) and the CI
+run of 26 Dec (commit 51bb677) without them. The two runs also differ in
+the decks' lengths, the pre-roll and the reading at the hold (sections 5.2
+to 5.4), so a move of a tone figure is not the shunts' alone. Figures are
+given at tt / slow / fast.
+
+============================== ========================= ========================
+Figure                         With shunts               Without
+============================== ========================= ========================
+Gain, 10 kHz (dB)              -0.992 / -0.998 / -0.990  no figure (section 5.8)
+THD, 10 kHz, held (dBc)        -72.6 / -67.6 / -76.9     no figure
+THD, 10 kHz, vout at the hold  -74.3 / -68.2 / -78.1     no figure
+Gain, 20 kHz (dB)              -1.191 / -1.194 / -1.196  -1.189 / -1.191 / -1.193
+Gain, 3 mismatch samples (dB)  -1.213 to -1.187          -1.208 to -1.185
+Attenuation, 120 kHz (dB)      52.76 / refused / refused 52.81 / 52.80 / 52.96
+LDI error, 120 kHz (dB)        0.036 / refused / refused 0.009 / 0.002 / 0.158
+120 kHz ripple on vcm (mV)     0.068 (tt)                0.006 (tt)
+Ready after release (us)       200.6 at every corner     200.6 at every corner
+Settling to ready (us)         51.8 at every corner      53.0 at every corner
+Power-down current (uA)        0.268 (fast)              0.060 (fast)
+Active current (mA)            0.417 (tt)                0.416 (tt)
+Dynamic range (dB)             74.79 / 75.92 / 73.89     74.49 / 75.66 / 73.58
+OTA DC loop gain (dB)          81.6 / 80.3 / 78.1        82.1 / 80.6 / 78.4
+OTA settling, 0.01% (ns)       144.4 / 143.9 / 140.9     145.5 / 144.8 / 142.2
+Start-up to 1% (us)            4.39 / 5.25 / 3.61        4.39 / 5.23 / 3.61
+vcm recovery (ns)              70.5 / 61.8 / 76.3        70.4 / 61.5 / 75.8
+Buffer THD, buffer_kick (dBc)  -87.7 / -88.6 / -92.9     -87.7 / -88.2 / -93.0
+Model against transistors (dB) 0.011 / 0.013 / 0.014     0.009 / 0.011 / 0.011
+============================== ========================= ========================
+
+The OTA and buffer phase margins, the vcm impedance, the phase timing, the
+array's rows and the logic rows are unchanged. The power-down current fell
+by 0.21 uA, which the shunts had added. The dynamic range fell by about
+0.3 dB at every corner, which was not traced further. The output offset is
+now set by the circuit: the tone20k runs read -3.28, -1.62 and -3.73 mV at
+tt, slow and fast (vout at the hold against 2 vcm - vin over the judged
+windows), and vcm lies 1.74 to 1.84 mV below vdd/2. The review put v3 23.9
+mV above vcm with the shunts. The 120 kHz figures moved most, because
+their windows and their reading changed with them (section 5.3).
+
+5.2 Pre-roll of the 10 and 20 kHz tones
+---------------------------------------
+A tone started at a zero crossing leaves the ladder off its steady state by
+a transient that dies with the 19.1 kHz pole pair (32.5 us time constant)
+and the 16.2 us real pole. Over the first T after the tone starts the
+sensor source adds eight half-sine terms,
+
+   vin(tau) = A sin(2 pi f tau) + sum_k x_k sin(pi k tau / T),  tau < T
+
+whose x_k bring each integrator of the LDI ladder, at the ratios extracted
+for the run, to the tone's steady state at the first sample after T.
+Three terms meet the state, and the other five lower the input's peak:
+``khulp.preroll`` takes the set of least peak by linear programming and
+closes the residue by least squares, which leaves under 1e-9 of the tone
+after T. The coefficients are solved in the bench from the run's own
+``cells.spice``, because those of the nominal array leave -73 dBV (10 kHz)
+and -66 dBV (20 kHz) on the extracted one. The bench refuses a pre-roll
+that takes the input past 1.05 times the tone or a state past its largest
+in-band steady-state peak. The table below gives the peaks of the ``tt``
+runs for the 1 V tone, in volts.
+
+===== ==== ===== ===== ===== ===== ======= =============
+Tone  T    Input v1    v2    v3    Largest in band
+(kHz) (us) peak  peak  peak  peak  v1 / v2 / v3
+===== ==== ===== ===== ===== ===== ======= =============
+10    50   0.851 0.386 0.608 0.897 0.636 / 1.041 / 1.000
+20    60   1.004 0.521 0.942 0.873 0.636 / 1.041 / 1.000
+===== ==== ===== ===== ===== ===== ======= =============
+
+The integrators leave reset at vcm while their own operating point lies a
+few millivolts away (section 5.1), and that step rings at the same pole
+pair. At 20 kHz it leaves the gain alone. At 10 kHz it falls on the
+second harmonic, since 19.1 kHz lies 0.18 of a bin from 20 kHz over two
+periods, so the THD windows start 140 us after the release.
+
+5.3 The 120 kHz windows
+-----------------------
+The 120 kHz tone has no pre-roll, because the pre-roll's terms lie at
+multiples of 10 kHz up to 60 kHz, inside the main lobe of a window of a
+few periods. The tone starts at a zero crossing at the release, and each
+window is a four-term Blackman-Harris window over 6 periods (50 samples)
+with the mean removed, which shuts the 19.1 kHz ring of both start-up
+transients out of the 120 kHz bin. At ``fast`` the gain still drifts by
+0.015 dB over the first 40 us after the release (windows from 10 us read
+a shift of 0.0145 dB against windows 60 us later, in 197 us runs of
+the deck on 26 Dec, one thread each), while ``tt`` and ``slow`` agree
+within 0.0012 dB from 10 us on. The windows therefore start 60 us after the release and the deck is
+187 us long.
+
+5.4 Figures at the hold
+-----------------------
+Every tone figure reads vout at the ADC's hold instant, 2 ns before the
+bottom plate opens, which is the sample that a bottom-plate ADC stores.
+The held value after the switches open is printed beside it as the bench
+ADC's own figure (``gain_held_db``, ``thd_held_dbc``, ``atten_held_db``).
+The held value carries the solver's charge error on the bench switch
+(section 3.10), so the 120 kHz windows of the held samples moved by up to
+0.08 dB where vout at the hold moved by 0.001 dB. The 10 and 20 kHz decks
+print the output offset, the mean of vout at the hold over the judged
+windows minus 2 vcm - vin (``offset_mv``), and vcm - vdd/2
+(``vcm_mid_mv``).
+
+5.5 Window starts and their pairs
+---------------------------------
+Each window start was chosen with the LDI function and one transistor run.
+Each shortened deck is run again with its windows 60 us later or more, at
+every corner, with the committed settings and one thread, and the pair is
+met when the gain moves by at most 0.005 dB and the THD by at most 0.2 dB.
+The table below gives the pairs recorded so far. The first runs of the
+10 kHz and wake pairs on 26 Dec were stopped by signoff's time-outs.
+
+======== ====== ========= ======================== ========= ===========
+Deck     Corner Windows   Figure at the two starts Change    Pair
+                from (us) (dB, dBc for THD)        (dB)
+======== ====== ========= ======================== ========= ===========
+tone20k  tt     70 / 130  gain -1.18871 / -1.19050 0.0018    met
+tone20k  slow   70 / 130  gain -1.19131 / -1.19268 0.0014    met
+tone20k  fast   70 / 130  gain -1.19339 / -1.19567 0.0023    met
+tone120k tt     10 / 70   atten 52.8076 / 52.8069  0.0007    met
+tone120k slow   10 / 70   atten 52.7958 / 52.7970  0.0012    met
+tone120k fast   10 / 70   atten 52.9419 / 52.9564  0.0145    missed
+tone120k every  60 / 120  runs of 247 us not ended when this was written
+thd10k   every  140 / 200 runs of 427 us not ended when this was written
+======== ====== ========= ======================== ========= ===========
+
+The tone20k runs were 257 us long and the tone120k runs 197 us, on
+26 Dec, one thread each. The 120 kHz windows moved from 10 to 60 us after
+the release, where the same 197 us runs read 52.8072, 52.7964 and
+52.9569 dB (tt, slow, fast), within 0.0007 dB of the windows from 70 us.
+
+5.6 Convergence pair
+--------------------
+The convergence pair of ``thd10k`` at ``tt`` (reltol 3.3e-5 against the
+committed 1e-4, one thread) was started twice on 26 Dec and has no
+figure yet. The first run was stopped by the bench's 100 min limit on a
+machine that ran about half as fast as the one of the review's table
+(section 5.8), and the second was stopped to leave the cores to the CI
+run. The pair of the review on the landed netlist, with the shunts and the
+old 478 us deck, stands until then: vout's THD at the hold moved from
+-74.3 to -74.2 dBc at ``tt`` and from -68.2 to -68.3 dBc at ``slow``, and
+the gain by less than 0.001 dB.
+
+5.7 Wake deck
+-------------
+The wake deck ends 250 us after its start, about 200 us after the
+integrators' release, once ready has risen and the final value of the
+step is decided within 0.1%. Its pair against the 300 us deck was run
+on 26 Dec at every corner and stopped by the bench's 80 min limit before
+it ended, and a second run was stopped to leave the cores to the CI run,
+so ``ready_margin`` has no recorded pair yet.
+
+5.8 Cost
+--------
+Every deck prints its CPU time and its accepted and rejected time points
+after each analysis (``rusage``), and ``make cost RUN=build/signoff/khulp``
+gathers them into a table by bench and corner with the total CPU time and
+the wall time of the run. The README keeps the table of the last CI run.
+
+That run (26 Dec, commit 51bb677) was made on a machine that ran the
+``active`` deck at ``tt`` (40 us, one thread, 27,329 accepted and 9,553
+rejected points) in 290 s with three other runs beside it and 324 s with
+seven, where the review's table gives 149 s for the same points. Its
+whole-filter runs took 16 to 18 s of CPU a microsecond, against the
+6.8 s on which the budget of 450 CPU-minutes rests, so the run was about
+2.5 times slower than planned and took 175 min (10520 s, exit 1). Pair runs of section 5.5
+shared the machine: three at the same priority for 31 min while the CI's
+``thd10k`` runs were going, three more at the lowest priority, and the
+first three again at the same priority once the CI's ``thd10k`` runs had
+ended.
+Its three ``thd10k`` runs passed their 100 min time-out and gave no
+figure, and the wake post stopped on a missing figure (section 5.9).
+
+The decks hold 3864 us of whole-filter transient in all (``thd10k``
+3 x 367 us, ``wake`` 3 x 250 us, ``tone20k`` 6 x 197 us, ``tone120k``
+3 x 187 us, ``pd`` and ``active`` 3 x 90 us), against 5472 us before. No
+order of these runs on 8 cores ends in less than 554 us of one core's
+simulation, because each core that runs a ``thd10k`` run must run one more
+long run or leave twelve long runs to the other five cores. signoff started the
+command benches (``thd10k``, ``tone20k``) before the deck benches, so the
+wake runs at ``slow`` and ``fast`` waited for the ``thd10k`` runs and
+the run's length was one ``thd10k`` run and one wake run (617 us). At the
+planned 6.8 s a microsecond and 8 cores that is about 70 min of
+simulation, and at the 16 to 18 s of this machine about 175 min.
+
+5.9 Wake post without the hold instant
+--------------------------------------
+The wake post reads vout at the ADC's hold instant, but the wake deck did
+not print that instant (``adc_hold_us``), so the post stopped at every
+corner of the CI run with "figure adc_hold_us missing from the run log".
+The unit tests of the post had written the figure into their own logs.
+The deck now prints it, and a test reads every filter deck for the
+figures that its post needs. The wake figures of the README come from
+the CI run's own waveforms, posted again with the instant that the deck
+now prints (1.583 us after each rising clock edge, the fixture's
+``adc_hold``).

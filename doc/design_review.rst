@@ -215,9 +215,10 @@ following table.
        through the lengths of the decks (finding 26), and every simulation
        prints its CPU time and time points (``rusage``), which
        ``make cost`` gathers into a table by bench and corner.
-     - The convergence pair of ``thd10k`` at ``tt``, repeated at reltol
-       3.3e-5 on the new deck (KHULP Design Notes, section 5.6); the CI
-       run's cost table in the README.
+     - The convergence pair of ``thd10k`` at ``tt`` and ``slow`` in the
+       review, on the landed netlist; its repetition at reltol 3.3e-5 on
+       the new deck has no figure yet (KHULP Design Notes, section 5.6).
+       The CI run's cost table in the README.
    * - 20
      - The tone rows read the held value after the bench ADC's switches
        open, which carries the solver's charge error on the bench switch
@@ -266,4 +267,6 @@ following table.
        1e-12 of the steady state; coefficients of the nominal array leave
        more than 1e-4 on a skewed one; input and state peaks refused past
        their range); each shortened deck against a longer run of the same
-       deck at every corner (KHULP Design Notes, section 5.5).
+       deck at every corner (KHULP Design Notes, section 5.5), recorded for
+       ``tone20k`` and for the first ``tone120k`` windows, not yet for
+       ``thd10k``, ``wake`` and the moved ``tone120k`` windows.

@@ -30,50 +30,58 @@ macro is inverting (vout - vcm = -H(z) (vin - vcm)).
 ## 1. Results
 
 The figures below come from one whole `.ci/run` on a fresh clone with an
-empty HOME (commit 3e62923, 24 Dec 2026, 20:10 to 22:02 UTC, 111 min
-(6683 s) on 8 cores, exit 0, 132 tests passed, SIGNOFF PASS for the array
-and SIGNOFF OPEN for the macro with 32 of 34 spec items and all 3 planted
-faults passed). Every row figure that this run shares with the CI run of
-24 Dec 09:08 UTC is equal to it, compared row by row. The capacitor
+empty HOME (commit 51bb677, 26 Dec 2026, 06:48 to 09:44 UTC, 175 min
+(10520 s) on 8 cores shared with pair runs of the design notes, exit 1).
+163 tests passed, the array signed off with SIGNOFF PASS, and the macro
+ended with SIGNOFF FAIL, with 28 of 34 spec items and all 3 planted faults
+passed. The items that failed are the 10 kHz rows, whose runs passed their
+100 min time-out, and the two wake rows, whose post stopped on a figure
+that the deck did not print. Both causes are mended since (note c and
+section 4), and no whole run has been made after the mends. The capacitor
 array is simulated from its extracted layout in every filter bench; every
-other block is a schematic with estimated wire loads. The dynamic range is
-an estimate from `.noise` and sampled kT/C, because ngspice has no periodic
-noise analysis. The model figures come from the real-number model at the
-extracted ratios, with the OTA gain of the same corner's ota_loop run. The
-datasheet (doc/datasheet.rst) gives the same figures with their curves.
+other block is a schematic with estimated wire loads. Every tone figure
+reads vout at the ADC's hold instant, 2 ns before the bottom plate opens;
+the THD of the bench ADC's held samples is given beside it. The dynamic
+range is an estimate from `.noise` and sampled kT/C, because ngspice has
+no periodic noise analysis. The model figures come from the real-number
+model at the extracted ratios, with the OTA gain of the same corner's
+ota_loop run. The datasheet (doc/datasheet.rst) gives the same figures
+with their curves.
 
 | Figure | tt | slow | fast | Limit | Bench |
 |---|---|---|---|---|---|
-| Gain, 2 Vpp 10 kHz (dB) | -0.992 | -0.998 | -0.990 | -1.6 to -0.4 | thd10k |
-| THD, 2 Vpp 10 kHz through 1 kohm (dBc) | -72.6 | -67.6 | -76.9 | at most -60 (stretch -70) | thd10k |
-| LDI response against transistors, 10 kHz (dB) | 0.004 | 0.003 | 0.005 | at most 0.3 | thd10k |
-| Gain, 2 Vpp 20 kHz (dB) | -1.191 | -1.194 | -1.196 | -1.6 to -0.4 | tone20k |
-| Gain, 20 kHz, 3 mismatch samples at tt (dB) | -1.213 to -1.187 | | | -1.6 to -0.4 | tone20k |
-| LDI response against transistors, 20 kHz (dB) | 0.015 | 0.017 | 0.020 | at most 0.3 | tone20k |
-| Attenuation at 120 kHz (dB) | 52.76 | refused by the settling check (a); 52.83 at reltol 1e-5 (b) | refused by the settling check (a) | at least 40 | tone120k |
-| LDI response against transistors, 120 kHz (dB) | 0.036 | refused (a); 0.034 at reltol 1e-5 (b) | refused (a) | at most 0.3 | tone120k |
-| 120 kHz ripple on vcm (mV) | 0.068 | | | | tone120k |
+| Gain, 2 Vpp 10 kHz (dB) | no figure (c) | | | -1.6 to -0.4 | thd10k (c) |
+| THD, 2 Vpp 10 kHz through 1 kohm, vout at the hold (dBc) | no figure (c) | | | at most -60 (stretch -70) | thd10k (c) |
+| THD, the same, held ADC samples (dBc) | no figure (c) | | | | thd10k (c) |
+| LDI response against transistors, 10 kHz (dB) | no figure (c) | | | at most 0.3 | thd10k (c) |
+| Output offset, vout - (2 vcm - vin) (mV) | no figure (c) | | | | thd10k (c) |
+| Gain, 2 Vpp 20 kHz (dB) | -1.189 | -1.191 | -1.193 | -1.6 to -0.4 | tone20k |
+| Gain, 20 kHz, 3 mismatch samples at tt (dB) | -1.208 to -1.185 | | | -1.6 to -0.4 | tone20k |
+| LDI response against transistors, 20 kHz (dB) | 0.012 | 0.015 | 0.017 | at most 0.3 | tone20k |
+| Attenuation at 120 kHz (dB) | 52.81 | 52.80 | 52.96 | at least 40 | tone120k |
+| LDI response against transistors, 120 kHz (dB) | 0.009 | 0.002 | 0.158 | at most 0.3 | tone120k |
+| 120 kHz ripple on vcm (mV) | 0.006 | 0.002 | 0.009 | | tone120k |
 | Ready after power-down release (us) | 200.6 | 200.6 | 200.6 | at most 250 | wake |
-| Ready after 1% settling (us) | 51.8 | 51.8 | 51.8 | at least 0 | wake |
-| Active current (mA) | 0.417 | | | at most 0.7 | active |
-| Power-down current (uA) | | | 0.268 | at most 1 | pd |
-| Dynamic range, estimate (dB) | 74.79 | 75.92 | 73.89 | at least 72 | noise |
+| Ready after 1% settling (us) | 53.0 | 53.0 | 53.0 | at least 0 | wake |
+| Active current (mA) | 0.416 | | | at most 0.7 | active |
+| Power-down current (uA) | | | 0.060 | at most 1 | pd |
+| Dynamic range, estimate (dB) | 74.49 | 75.66 | 73.58 | at least 72 | noise |
 | OTA phase margin (deg) | 68.5 | 68.9 | 68.1 | at least 60 | ota_loop |
 | OTA phase margin at -40 and 85 C (deg) | | | 64.8 worst | at least 60 (own row) | ota_loop |
-| OTA DC loop gain, vcm +- 1.05 V (dB) | 81.6 | 80.3 | 78.1 | at least 66 (own row) | ota_loop |
-| OTA settling to 0.01% (ns) | 144.4 | 143.9 | 140.9 | at most 200 (own row) | ota_settle |
+| OTA DC loop gain, vcm +- 1.05 V (dB) | 82.1 | 80.6 | 78.4 | at least 66 (own row) | ota_loop |
+| OTA settling to 0.01% (ns) | 145.5 | 144.8 | 142.2 | at most 200 (own row) | ota_settle |
 | Buffer phase margin (deg) | 74.5 | 78.9 | 68.3 | at least 60 | buffer_loop |
-| Buffer THD at the ADC's hold (dBc) | -87.7 | -88.6 | -92.9 | at most -70 (own row) | buffer_kick |
-| Bench ADC settling at the hold (uV) | 3.4 | 4.8 | 2.4 | at most 200 (own row) | buffer_kick |
-| Follower THD, 3 mismatch samples (dBc) | -83.0 worst | | | at most -60 (own row) | buffer_thd |
-| Bias and vcm start-up to 1% (us) | 4.39 | 5.25 | 3.61 | at most 20 | startup |
+| Buffer THD at the ADC's hold (dBc) | -87.7 | -88.2 | -93.0 | at most -70 (own row) | buffer_kick |
+| Bench ADC settling at the hold (uV) | 3.2 | 4.5 | 2.5 | at most 200 (own row) | buffer_kick |
+| Follower THD, 3 mismatch samples (dBc) | -83.1 worst | | | at most -60 (own row) | buffer_thd |
+| Bias and vcm start-up to 1% (us) | 4.39 | 5.23 | 3.61 | at most 20 | startup |
 | vcm output impedance, 10 to 200 kHz (ohm) | 43.6 | 39.7 | 46.9 | at most 100 (own row) | vcm_z |
-| vcm recovery after a kick (ns) | 70.5 | 61.8 | 76.3 | at most 200 (own row) | vcm_z |
+| vcm recovery after a kick (ns) | 70.4 | 61.5 | 75.8 | at most 200 (own row) | vcm_z |
 | Phase non-overlap (ns) | 18.3 | 19.5 | 17.0 | at least 10 (own row) | phases |
 | Early lead (ns) | 7.2 | 7.0 | 7.1 | at least 3 (own row) | phases |
-| Model gain, 20 kHz (dB) | -1.180 | -1.181 | -1.183 | | tone20k, model |
-| Model against transistors, 20 kHz (dB) | 0.011 | 0.013 | 0.014 | at most 0.3 | tone20k, model |
-| Model against transistors, 3 mismatch samples (dB) | 0.007 to 0.033 | | | at most 0.3 | tone20k, model |
+| Model gain, 20 kHz (dB) | -1.180 | -1.181 | -1.182 | | tone20k, model |
+| Model against transistors, 20 kHz (dB) | 0.009 | 0.011 | 0.011 | at most 0.3 | tone20k, model |
+| Model against transistors, 3 mismatch samples (dB) | 0.005 to 0.029 | | | at most 0.3 | tone20k, model |
 | Sequencer testbench failures, Icarus / Verilator | 0 / 0 | | | 0 | seq |
 | Unknown outputs after reset, Icarus | 0 | | | 0 | seq |
 | Routing violations / setup / hold slack (ns), slow and fast, 5% derate | 0 / 98.69 / 0.136 | | | 0 / at least 0 / at least 0 | flow |
@@ -85,17 +93,13 @@ layout fault (a feed across ci1's top plates) is caught by the stray row.
 Rows that are not met yet, or not built, are listed with their reason in
 `signoff/pending`, which CI prints.
 
-(a) At the committed reltol 1e-4 the bench ADC's hold transfer jumps by up
-to 180 uV between samples, and the settling check refuses the windows at
-slow and fast. A whole CI run on a clean clone with that deck alone at
-reltol 1e-5 (commit 4ada329, 24 Dec, 14:49 to 16:47 UTC) met both rows:
-52.84/52.83/52.85 dB and 0.040/0.035/0.048 dB at tt/slow/fast, but took
-118 min, so the deck stays at 1e-4 (KHULP Design Notes, section 3.10).
-(b) Single run at slow, reltol 1e-5, windows from 200 us after the
-release, 24 Dec afternoon (KHULP Design Notes, section 3.10); not a CI
-run. In the run of 20:10 UTC the 120 kHz windows were refused again at slow
-(-52.741 against -52.818 dB) and fast (-52.905 against -52.894 dB), and tt
-read 52.76 dB and 0.036 dB.
+(c) The three thd10k runs of this CI run passed their 100 min time-out
+and printed no figure, and no other run of the committed 10 kHz deck had
+ended when this was written, so these rows have no figure here. With the
+shunts and the old 478 us deck they read -0.992, -0.998 and -0.990 dB,
+and -74.3, -68.2 and -78.1 dBc at vout at the hold. The wake rows come
+from the CI run's waveforms, posted again with the ADC's hold instant
+that the wake deck now prints (KHULP Design Notes, section 5.9).
 
 ## 2. Use
 
@@ -158,33 +162,76 @@ configuration in `signoff/`.
 
 ## 4. Simulation cost
 
-The whole-filter benches dominate the run. With reltol 1e-4 and gear
-integration one clock period costs about 3.2 s of CPU (about 240 PSP
-devices and 560 to 820 time points a period). Looser settings ran 1.8 to
-2.8 times faster but stopped some 10 kHz runs with "timestep too small" at
-the start of p2, so they are not used (KHULP Design Notes, section 3.2).
-The runs of 24 Dec took the CPU times below, eight runs sharing eight
-cores.
+The whole-filter benches dominate the run. Every deck prints its CPU time
+and time points after each analysis (ngspice `rusage`), and
+`make cost RUN=build/signoff/khulp` gathers them. The table below is that
+of the CI run of section 1 (commit 51bb677, 26 Dec 2026), with the
+simulator at reltol 1e-4 and gear integration and one thread a run.
 
-| Bench | Simulated | CPU per run |
-|---|---|---|
-| thd10k | 478 us | 51 to 53 min |
-| tone120k | 358 us | 37 to 38 min (about 78 min at 328 us and reltol 1e-5, CI run of 14:49 UTC) |
-| tone20k | 300 us | 33 min |
-| wake | 300 us | 32 min |
-| active, pd, phases | 40 to 50 us | 1 to 3 min |
-| ota_loop, ota_settle, buffer_loop, buffer_kick, startup, vcm_z, buffer_thd, noise | short | under 25 s |
+| Bench | Point | ngspice runs | CPU min | Accepted | Rejected | Wall min |
+|---|---|---|---|---|---|---|
+| wake | slow | 1 | 74.0 | 297192 | 114123 | 174.9 |
+| wake | tt | 1 | 69.3 | 297507 | 111684 | 130.3 |
+| wake | fast | 1 | 68.0 | 293290 | 109430 | 169.0 |
+| tone20k | slow | 2 | 60.0 | 233337 | 89639 | 60.1 |
+| tone20k | tt_sample_1 | 2 | 59.0 | 233436 | 85656 | 59.1 |
+| tone20k | tt | 2 | 59.0 | 233261 | 86223 | 59.1 |
+| tone20k | fast | 2 | 58.7 | 230440 | 85610 | 58.8 |
+| tone20k | tt_sample_2 | 2 | 58.0 | 233315 | 83200 | 58.1 |
+| tone20k | tt_sample_3 | 2 | 55.6 | 233320 | 87629 | 55.7 |
+| tone120k | slow | 1 | 52.3 | 207909 | 81342 | 112.3 |
+| tone120k | tt | 1 | 50.7 | 209054 | 79197 | 110.4 |
+| tone120k | fast | 1 | 47.9 | 206226 | 77466 | 108.1 |
+| active | tt | 1 | 8.9 | 27329 | 9553 | 114.9 |
+| pd | fast | 1 | 4.9 | 18206 | 5603 | 105.8 |
+| phases | tt | 1 | 2.1 | 33864 | 6059 | 115.3 |
+| phases | fast | 1 | 2.1 | 33711 | 5809 | 115.7 |
+| phases | slow | 1 | 2.1 | 33680 | 5852 | 115.6 |
+| buffer_kick | tt | 1 | 0.9 | 44552 | 9934 | 0.9 |
+| ota_settle | slow | 1 | 0.9 | 21523 | 124 | 0.9 |
+| ota_settle | tt | 1 | 0.8 | 21536 | 104 | 0.8 |
+| buffer_kick | fast | 1 | 0.8 | 44974 | 10095 | 0.8 |
+| buffer_kick | slow | 1 | 0.8 | 43359 | 9931 | 0.8 |
+| ota_settle | fast | 1 | 0.7 | 21547 | 107 | 0.7 |
+| startup | slow | 1 | 0.3 | 8142 | 92 | 0.3 |
+| vcm_z | slow | 1 | 0.3 | 12064 | 532 | 0.3 |
+| startup | tt | 1 | 0.3 | 8126 | 78 | 0.3 |
+| startup | fast | 1 | 0.2 | 8110 | 67 | 0.2 |
+| vcm_z | fast | 1 | 0.2 | 12297 | 564 | 0.2 |
+| vcm_z | tt | 1 | 0.2 | 12100 | 529 | 0.2 |
+| ota_loop | tt | 1 | 0.1 | 0 | 0 | 0.1 |
+| faults/ota_cascode_gate_vbn/run |  | 3 | 0.1 | 0 | 0 | 0.1 |
+| ota_loop | slow | 1 | 0.1 | 0 | 0 | 0.1 |
+| ota_loop | tt_temp_-40 | 1 | 0.1 | 0 | 0 | 0.1 |
+| ota_loop | slow_temp_-40 | 1 | 0.1 | 0 | 0 | 0.1 |
+| ota_loop | fast | 1 | 0.1 | 0 | 0 | 0.1 |
+| ota_loop | fast_temp_-40 | 1 | 0.1 | 0 | 0 | 0.1 |
+| ota_loop | tt_temp_85 | 1 | 0.1 | 0 | 0 | 0.1 |
+| ota_loop | slow_temp_85 | 1 | 0.1 | 0 | 0 | 0.1 |
+| ota_loop | fast_temp_85 | 1 | 0.1 | 0 | 0 | 0.1 |
+| buffer_thd | tt_sample_2 | 1 | 0.0 | 0 | 0 | 0.0 |
+| buffer_thd | tt_sample_3 | 1 | 0.0 | 0 | 0 | 0.0 |
+| faults/buffer_miller_cap_small/run |  | 3 | 0.0 | 0 | 0 | 0.0 |
+| buffer_thd | tt_sample_1 | 1 | 0.0 | 0 | 0 | 0.0 |
+| buffer_loop | tt | 1 | 0.0 | 0 | 0 | 0.0 |
+| buffer_loop | slow | 1 | 0.0 | 0 | 0 | 0.0 |
+| noise | slow | 3 | 0.0 | 0 | 0 | 0.1 |
+| noise | tt | 3 | 0.0 | 0 | 0 | 0.1 |
+| noise | fast | 3 | 0.0 | 0 | 0 | 0.1 |
+| buffer_loop | fast | 1 | 0.0 | 0 | 0 | 0.0 |
 
-The whole `.ci/run` took 111 min on 8 cores (6683 s, 24 Dec 20:10 UTC),
-over the 60 min budget and inside the 120 min CI limit; it is listed as
-open in `signoff/pending`. Its runs took longer than those of the 09:08
-run on the same decks (thd10k about 70 min against 51 to 53 min), and the
-wake runs at slow and fast waited for a free core until the 10 kHz runs
-ended, so the run's length is the 10 kHz runs plus one wake run. The
-model, seq, flow and fault runs took under 5 min of CPU together. On 2
-cores the whole run would not fit. The same CI with the 120 kHz deck at
-reltol 1e-5 took 118 min, too close to the 120 min limit, and was not
-kept.
+total CPU 739.7 min in 65 ngspice runs at 49 points; wall 175.2 min from the first to the last file of the run folder.
+
+The decks hold 3864 us of whole-filter transient, against 5472 us before
+the pre-roll and the shorter windows (KHULP Design Notes, section 5). The
+machine of this run ran them at 16 to 18 s of CPU a microsecond, about
+2.5 times the 6.8 s on which the 450 CPU-minute budget rests (its `active`
+run at tt took 290 to 324 s where the review's table gives 149 s), and
+pair runs of the design notes shared its cores. So the run took
+175 min (10520 s, exit 1), and its three thd10k runs passed their 100 min time-out,
+which is now 150 min. At 6.8 s a microsecond the longest chain of runs
+(one thd10k run and one wake run, 617 us) takes about 70 min. The run is
+listed as open in `signoff/pending` against the 60 min budget.
 
 ## 5. Layout of the repository
 
