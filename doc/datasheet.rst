@@ -360,9 +360,9 @@ The following have not been verified:
 * the THD stretch goal of -70 dBc at slow (-68.2 dBc with the shunts and the old deck; no figure of the committed deck yet).
 * the 10 kHz rows and the wake rows in a whole CI run at the committed
   decks (section 4, notes a and b).
-* the convergence pair of the new 10 kHz deck and the pairs of the 10 kHz,
-  120 kHz and wake decks against longer runs that are not yet recorded
-  (KHULP Design Notes, section 5.5).
+* the convergence pair of the new 10 kHz deck and the pairs of the 10 kHz
+  and wake decks against longer runs, which are not yet recorded (KHULP
+  Design Notes, section 5.5).
 * the sequencer's timing comes from the OpenROAD flow on sg13g2_stdcell
   at its slow and fast Liberty corners, not from a drawn macro.
 * the board filter of section 6.1.

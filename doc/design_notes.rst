@@ -515,14 +515,18 @@ tone20k  fast   70 / 130  gain -1.19339 / -1.19567 0.0023    met
 tone120k tt     10 / 70   atten 52.8076 / 52.8069  0.0007    met
 tone120k slow   10 / 70   atten 52.7958 / 52.7970  0.0012    met
 tone120k fast   10 / 70   atten 52.9419 / 52.9564  0.0145    missed
-tone120k every  60 / 120  runs of 247 us not ended when this was written
+tone120k tt     60 / 120  atten 52.8072 / 52.8067  0.0005    met
+tone120k slow   60 / 120  atten 52.7964 / 52.7959  0.0005    met
+tone120k fast   60 / 120  atten 52.9569 / 52.9538  0.0031    met
 thd10k   every  140 / 200 runs of 427 us not ended when this was written
 ======== ====== ========= ======================== ========= ===========
 
-The tone20k runs were 257 us long and the tone120k runs 197 us, on
-26 Dec, one thread each. The 120 kHz windows moved from 10 to 60 us after
-the release, where the same 197 us runs read 52.8072, 52.7964 and
-52.9569 dB (tt, slow, fast), within 0.0007 dB of the windows from 70 us.
+The tone20k runs were 257 us long and the tone120k runs 197 us and 247 us,
+on 26 Dec, one thread each. Each long run read the CI run's figures to
+every printed digit at the committed windows. The 120 kHz windows moved
+from 10 to 60 us after the release, where the same 197 us runs read
+52.8072, 52.7964 and 52.9569 dB (tt, slow, fast), within 0.0007 dB of the
+windows from 70 us.
 
 5.6 Convergence pair
 --------------------

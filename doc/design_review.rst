@@ -268,5 +268,4 @@ following table.
        more than 1e-4 on a skewed one; input and state peaks refused past
        their range); each shortened deck against a longer run of the same
        deck at every corner (KHULP Design Notes, section 5.5), recorded for
-       ``tone20k`` and for the first ``tone120k`` windows, not yet for
-       ``thd10k``, ``wake`` and the moved ``tone120k`` windows.
+       ``tone20k`` and ``tone120k``, not yet for ``thd10k`` and ``wake``.
