@@ -144,9 +144,9 @@ instant. All figures are untrimmed.
      - Limit
      - Source
    * - Gain, 2 Vpp 10 kHz (dB)
-     - no figure (a)
-     -
-     -
+     - -0.992
+     - -0.998
+     - -0.992
      - -1.6 to -0.4
      - transistors (a)
    * - Gain, 2 Vpp 20 kHz (dB)
@@ -168,15 +168,15 @@ instant. All figures are untrimmed.
      - at least 40
      - transistors
    * - THD, 2 Vpp 10 kHz through 1 kohm, vout at the ADC's hold (dBc)
-     - no figure (a)
-     -
-     -
+     - -74.1
+     - -67.3
+     - -80.6
      - at most -60
      - transistors (a)
    * - THD, the same, held samples of the bench ADC (dBc)
-     - no figure (a)
-     -
-     -
+     - -72.4
+     - -66.8
+     - -78.4
      -
      - transistors (a)
    * - Model gain, 20 kHz (dB)
@@ -204,9 +204,9 @@ instant. All figures are untrimmed.
      -
      - scipy LDI function at the extracted ratios
    * - Transistors against LDI response, 10 kHz (dB)
-     - no figure (a)
-     -
-     -
+     - 0.003
+     - 0.003
+     - 0.004
      - at most 0.3
      - transistors and LDI function (a)
    * - Transistors against LDI response, 20 kHz (dB)
@@ -270,8 +270,9 @@ instant. All figures are untrimmed.
      - at most 100
      - vcm buffer block
 
-(a) The CI run's 10 kHz runs passed their time-out, so the 10 kHz rows
-have no figure at the committed deck yet (KHULP Design Notes, section 5.8).
+(a) The CI run's 10 kHz runs passed their time-out. These figures come
+from the same deck run longer at each corner, read at the committed
+windows (KHULP Design Notes, section 5.5).
 
 (b) From the CI run's waveforms, posted again with the ADC's hold instant
 that the wake deck now prints (KHULP Design Notes, section 5.9).
@@ -357,9 +358,10 @@ The following have not been verified:
 * only the capacitor array is drawn and extracted. Every other block is a
   schematic with estimated wire loads, and the macro has no top-level
   layout.
-* the THD stretch goal of -70 dBc at slow (-68.2 dBc with the shunts and the old deck; no figure of the committed deck yet).
+* the THD stretch goal of -70 dBc at slow (-67.3 dBc).
 * the 10 kHz rows and the wake rows in a whole CI run at the committed
-  decks (section 4, notes a and b).
+  decks (section 4, notes a and b), and the 10 kHz window at fast, whose
+  THD moved by 0.26 dB against windows 60 us later.
 * the convergence pair of the new 10 kHz deck and the pairs of the 10 kHz
   and wake decks against longer runs, which are not yet recorded (KHULP
   Design Notes, section 5.5).

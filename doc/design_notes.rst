@@ -403,9 +403,9 @@ given at tt / slow / fast.
 ============================== ========================= ========================
 Figure                         With shunts               Without
 ============================== ========================= ========================
-Gain, 10 kHz (dB)              -0.992 / -0.998 / -0.990  no figure (section 5.8)
-THD, 10 kHz, held (dBc)        -72.6 / -67.6 / -76.9     no figure
-THD, 10 kHz, vout at the hold  -74.3 / -68.2 / -78.1     no figure
+Gain, 10 kHz (dB)              -0.992 / -0.998 / -0.990  -0.992 / -0.998 / -0.992
+THD, 10 kHz, held (dBc)        -72.6 / -67.6 / -76.9     -72.4 / -66.8 / -78.4
+THD, 10 kHz, vout at the hold  -74.3 / -68.2 / -78.1     -74.1 / -67.3 / -80.6
 Gain, 20 kHz (dB)              -1.191 / -1.194 / -1.196  -1.189 / -1.191 / -1.193
 Gain, 3 mismatch samples (dB)  -1.213 to -1.187          -1.208 to -1.185
 Attenuation, 120 kHz (dB)      52.76 / refused / refused 52.81 / 52.80 / 52.96
@@ -428,7 +428,7 @@ The OTA and buffer phase margins, the vcm impedance, the phase timing, the
 array's rows and the logic rows are unchanged. The power-down current fell
 by 0.21 uA, which the shunts had added. The dynamic range fell by about
 0.3 dB at every corner, which was not traced further. The output offset is
-now set by the circuit: the tone20k runs read -3.28, -1.62 and -3.73 mV at
+now set by the circuit: the 10 kHz runs read -3.27, -1.59 and -3.69 mV and the tone20k runs -3.28, -1.62 and -3.73 mV at
 tt, slow and fast (vout at the hold against 2 vcm - vin over the judged
 windows), and vcm lies 1.74 to 1.84 mV below vdd/2. The review put v3 23.9
 mV above vcm with the shunts. The 120 kHz figures moved most, because
@@ -505,28 +505,32 @@ met when the gain moves by at most 0.005 dB and the THD by at most 0.2 dB.
 The table below gives the pairs recorded so far. The first runs of the
 10 kHz and wake pairs on 26 Dec were stopped by signoff's time-outs.
 
-======== ====== ========= ======================== ========= ===========
-Deck     Corner Windows   Figure at the two starts Change    Pair
+======== ====== ========= ======================== ====== ======
+Deck     Corner Windows   Figure at the two starts Change Pair
                 from (us) (dB, dBc for THD)        (dB)
-======== ====== ========= ======================== ========= ===========
-tone20k  tt     70 / 130  gain -1.18871 / -1.19050 0.0018    met
-tone20k  slow   70 / 130  gain -1.19131 / -1.19268 0.0014    met
-tone20k  fast   70 / 130  gain -1.19339 / -1.19567 0.0023    met
-tone120k tt     10 / 70   atten 52.8076 / 52.8069  0.0007    met
-tone120k slow   10 / 70   atten 52.7958 / 52.7970  0.0012    met
-tone120k fast   10 / 70   atten 52.9419 / 52.9564  0.0145    missed
-tone120k tt     60 / 120  atten 52.8072 / 52.8067  0.0005    met
-tone120k slow   60 / 120  atten 52.7964 / 52.7959  0.0005    met
-tone120k fast   60 / 120  atten 52.9569 / 52.9538  0.0031    met
-thd10k   every  140 / 200 runs of 427 us not ended when this was written
-======== ====== ========= ======================== ========= ===========
+======== ====== ========= ======================== ====== ======
+tone20k  tt     70 / 130  gain -1.18871 / -1.19050 0.0018 met
+tone20k  slow   70 / 130  gain -1.19131 / -1.19268 0.0014 met
+tone20k  fast   70 / 130  gain -1.19339 / -1.19567 0.0023 met
+tone120k tt     10 / 70   atten 52.8076 / 52.8069  0.0007 met
+tone120k slow   10 / 70   atten 52.7958 / 52.7970  0.0012 met
+tone120k fast   10 / 70   atten 52.9419 / 52.9564  0.0145 missed
+tone120k tt     60 / 120  atten 52.8072 / 52.8067  0.0005 met
+tone120k slow   60 / 120  atten 52.7964 / 52.7959  0.0005 met
+tone120k fast   60 / 120  atten 52.9569 / 52.9538  0.0031 met
+thd10k   tt     140 / 200 THD -74.07 / -73.93      0.14   met
+thd10k   slow   140 / 200 THD -67.27 / -67.25      0.02   met
+thd10k   fast   140 / 200 THD -80.63 / -80.37      0.26   missed
+======== ====== ========= ======================== ====== ======
 
-The tone20k runs were 257 us long and the tone120k runs 197 us and 247 us,
-on 26 Dec, one thread each. Each long run read the CI run's figures to
-every printed digit at the committed windows. The 120 kHz windows moved
-from 10 to 60 us after the release, where the same 197 us runs read
-52.8072, 52.7964 and 52.9569 dB (tt, slow, fast), within 0.0007 dB of the
-windows from 70 us.
+The 10 kHz gain moved by less than 0.00002 dB at every corner. The 10 kHz
+window at fast is the first attempt on that pair and stays open. The thd10k
+runs were 427 us long, the tone20k runs 257 us and the tone120k runs 197 us
+and 247 us, on 26 Dec, one thread each. Each tone20k and tone120k long run
+read the CI run's figures to every printed digit at the committed windows.
+The 120 kHz windows moved from 10 to 60 us after the release, where the
+same 197 us runs read 52.8072, 52.7964 and 52.9569 dB (tt, slow, fast),
+within 0.0007 dB of the windows from 70 us.
 
 5.6 Convergence pair
 --------------------

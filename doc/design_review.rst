@@ -268,4 +268,5 @@ following table.
        more than 1e-4 on a skewed one; input and state peaks refused past
        their range); each shortened deck against a longer run of the same
        deck at every corner (KHULP Design Notes, section 5.5), recorded for
-       ``tone20k`` and ``tone120k``, not yet for ``thd10k`` and ``wake``.
+       ``tone20k``, ``tone120k`` and ``thd10k`` (missed at ``fast`` by 0.26 dB
+       of THD), not yet for ``wake``.

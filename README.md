@@ -50,11 +50,11 @@ with their curves.
 
 | Figure | tt | slow | fast | Limit | Bench |
 |---|---|---|---|---|---|
-| Gain, 2 Vpp 10 kHz (dB) | no figure (c) | | | -1.6 to -0.4 | thd10k (c) |
-| THD, 2 Vpp 10 kHz through 1 kohm, vout at the hold (dBc) | no figure (c) | | | at most -60 (stretch -70) | thd10k (c) |
-| THD, the same, held ADC samples (dBc) | no figure (c) | | | | thd10k (c) |
-| LDI response against transistors, 10 kHz (dB) | no figure (c) | | | at most 0.3 | thd10k (c) |
-| Output offset, vout - (2 vcm - vin) (mV) | no figure (c) | | | | thd10k (c) |
+| Gain, 2 Vpp 10 kHz (dB) | -0.992 | -0.998 | -0.992 | -1.6 to -0.4 | thd10k (c) |
+| THD, 2 Vpp 10 kHz through 1 kohm, vout at the hold (dBc) | -74.1 | -67.3 | -80.6 | at most -60 (stretch -70) | thd10k (c) |
+| THD, the same, held ADC samples (dBc) | -72.4 | -66.8 | -78.4 | | thd10k (c) |
+| LDI response against transistors, 10 kHz (dB) | 0.003 | 0.003 | 0.004 | at most 0.3 | thd10k (c) |
+| Output offset, vout - (2 vcm - vin) (mV) | -3.27 | -1.59 | -3.69 | | thd10k (c) |
 | Gain, 2 Vpp 20 kHz (dB) | -1.189 | -1.191 | -1.193 | -1.6 to -0.4 | tone20k |
 | Gain, 20 kHz, 3 mismatch samples at tt (dB) | -1.208 to -1.185 | | | -1.6 to -0.4 | tone20k |
 | LDI response against transistors, 20 kHz (dB) | 0.012 | 0.015 | 0.017 | at most 0.3 | tone20k |
@@ -94,12 +94,15 @@ Rows that are not met yet, or not built, are listed with their reason in
 `signoff/pending`, which CI prints.
 
 (c) The three thd10k runs of this CI run passed their 100 min time-out
-and printed no figure, and no other run of the committed 10 kHz deck had
-ended when this was written, so these rows have no figure here. With the
-shunts and the old 478 us deck they read -0.992, -0.998 and -0.990 dB,
-and -74.3, -68.2 and -78.1 dBc at vout at the hold. The wake rows come
-from the CI run's waveforms, posted again with the ADC's hold instant
-that the wake deck now prints (KHULP Design Notes, section 5.9).
+and printed no figure. The 10 kHz rows come from the same deck run to
+427 us at each corner on 26 Dec (one thread each, in the run folders of
+a signoff sim of commit 557024f, whose 10 kHz deck differs from the
+committed one in its length alone), read at the committed windows
+from 140 us after the release. Through 367 us that run is the committed
+deck: the tone20k runs of 257 us read the CI run's 20 kHz figures to
+every printed digit at the same windows. The wake rows come from the CI
+run's waveforms, posted again with the ADC's hold instant that the wake
+deck now prints (KHULP Design Notes, section 5.9).
 
 ## 2. Use
 
