@@ -130,8 +130,8 @@ sign-off: tt (3.3 V, 27 C), slow (ss devices, 3.0 V, -40 C, worst-case
 passives) and fast (ff devices, 3.6 V, 85 C, best-case passives). Transistor
 figures come from the filter with the capacitor array extracted from its
 layout and every other block as a schematic with estimated wire loads.
-Unless a row says otherwise they come from the CI run of 26 Dec 2026
-(commit 51bb677), and every tone figure reads vout at the ADC's hold
+Unless a row says otherwise they come from the CI run of 26 Dec 2026,
+12:50 UTC (commit e3dd155), and every tone figure reads vout at the ADC's hold
 instant. All figures are untrimmed.
 
 .. list-table::
@@ -148,7 +148,7 @@ instant. All figures are untrimmed.
      - -0.998
      - -0.992
      - -1.6 to -0.4
-     - transistors (a)
+     - transistors
    * - Gain, 2 Vpp 20 kHz (dB)
      - -1.189
      - -1.191
@@ -172,13 +172,13 @@ instant. All figures are untrimmed.
      - -67.3
      - -80.6
      - at most -60
-     - transistors (a)
+     - transistors
    * - THD, the same, held samples of the bench ADC (dBc)
      - -72.4
      - -66.8
      - -78.4
      -
-     - transistors (a)
+     - transistors
    * - Model gain, 20 kHz (dB)
      - -1.180
      - -1.181
@@ -208,7 +208,7 @@ instant. All figures are untrimmed.
      - 0.003
      - 0.004
      - at most 0.3
-     - transistors and LDI function (a)
+     - transistors and LDI function
    * - Transistors against LDI response, 20 kHz (dB)
      - 0.012
      - 0.015
@@ -226,7 +226,7 @@ instant. All figures are untrimmed.
      - 200.6
      - 200.6
      - at most 250
-     - transistors and sequencer (b)
+     - transistors and sequencer
    * - Ready after 1% settling of vout (us)
      - 53.0
      - 53.0
@@ -269,13 +269,6 @@ instant. All figures are untrimmed.
      - 46.9
      - at most 100
      - vcm buffer block
-
-(a) The CI run's 10 kHz runs passed their time-out. These figures come
-from the same deck run longer at each corner, read at the committed
-windows (KHULP Design Notes, section 5.5).
-
-(b) From the CI run's waveforms, posted again with the ADC's hold instant
-that the wake deck now prints (KHULP Design Notes, section 5.9).
 
 5. Typical curves
 =================

@@ -502,8 +502,9 @@ Each window start was chosen with the LDI function and one transistor run.
 Each shortened deck is run again with its windows 60 us later or more, at
 every corner, with the committed settings and one thread, and the pair is
 met when the gain moves by at most 0.005 dB and the THD by at most 0.2 dB.
-The table below gives the pairs recorded so far. The first runs of the
-10 kHz and wake pairs on 26 Dec were stopped by signoff's time-outs.
+The table below gives the pairs of the tone decks, and section 5.7 that
+of the wake deck. The first runs of the 10 kHz and wake pairs on 26 Dec
+were stopped by signoff's time-outs.
 
 ======== ====== ========= ======================== ====== ======
 Deck     Corner Windows   Figure at the two starts Change Pair
@@ -548,10 +549,14 @@ the gain by less than 0.001 dB.
 -------------
 The wake deck ends 250 us after its start, about 200 us after the
 integrators' release, once ready has risen and the final value of the
-step is decided within 0.1%. Its pair against the 300 us deck was run
-on 26 Dec at every corner and stopped by the bench's 80 min limit before
-it ended, and a second run was stopped to leave the cores to the CI run,
-so ``ready_margin`` has no recorded pair yet.
+step is decided within 0.1%. Its pair is the same deck run to 300 us at
+every corner (26 Dec, commit e3dd155 with the longer ``tran``, ``signoff
+sim``, one thread each, 62 to 65 min of CPU beside the CI run of section
+5.8), posted once over the whole record and once over the record cut at
+250 us. Both read ready 200.603 us after the power-down release and
+ready 53.02 us after the 1% settling of vout at the hold, at ``tt``,
+``slow`` and ``fast``, so ``ready_margin`` moved by less than 0.01 us
+(at most 0.5). The CI run's own 250 us runs read the same figures.
 
 5.8 Cost
 --------
@@ -560,31 +565,48 @@ after each analysis (``rusage``), and ``make cost RUN=build/signoff/khulp``
 gathers them into a table by bench and corner with the total CPU time and
 the wall time of the run. The README keeps the table of the last CI run.
 
-That run (26 Dec, commit 51bb677) was made on a machine that ran the
-``active`` deck at ``tt`` (40 us, one thread, 27,329 accepted and 9,553
-rejected points) in 290 s with three other runs beside it and 324 s with
-seven, where the review's table gives 149 s for the same points. Its
-whole-filter runs took 16 to 18 s of CPU a microsecond, against the
-6.8 s on which the budget of 450 CPU-minutes rests, so the run was about
-2.5 times slower than planned and took 175 min (10520 s, exit 1). Pair runs of section 5.5
-shared the machine: three at the same priority for 31 min while the CI's
-``thd10k`` runs were going, three more at the lowest priority, and the
-first three again at the same priority once the CI's ``thd10k`` runs had
-ended.
-Its three ``thd10k`` runs passed their 100 min time-out and gave no
-figure, and the wake post stopped on a missing figure (section 5.9).
+The first run without the shunts (26 Dec, commit 51bb677) took 175 min
+(10520 s, exit 1) with pair runs on the same cores. Its three ``thd10k``
+runs passed their 100 min time-out and gave no figure, and the wake post
+stopped on a missing figure (section 5.9). The machine ran the ``active``
+deck at ``tt`` (40 us, one thread, 27,329 accepted and 9,553 rejected
+points) in 290 to 324 s, where the review's table gives 149 s for the
+same points.
+
+The second run (26 Dec, commit e3dd155, 12:50 to 15:12 UTC) had the
+machine to itself for its first 94 min and four pair runs of sections 5.6
+and 5.7 beside its last two wake runs after that. It passed every row
+and took 142 min (8500 s, exit 0) and 859 CPU-minutes. Its whole-filter
+runs took 13 to 15 s of CPU a microsecond with every core busy
+(``thd10k`` 90 to 93 min for 367 us, ``tone20k`` 44 to 48 min for
+197 us), about twice the 6.8 s on which the budget of 450 CPU-minutes
+rests. Eight runs of the first 8 us of the ``active`` deck side by side
+took 23 to 28 s each, against 17 s with two side by side, so the cores
+slow each other by about half.
 
 The decks hold 3864 us of whole-filter transient in all (``thd10k``
 3 x 367 us, ``wake`` 3 x 250 us, ``tone20k`` 6 x 197 us, ``tone120k``
-3 x 187 us, ``pd`` and ``active`` 3 x 90 us), against 5472 us before. No
-order of these runs on 8 cores ends in less than 554 us of one core's
-simulation, because each core that runs a ``thd10k`` run must run one more
-long run or leave twelve long runs to the other five cores. signoff started the
-command benches (``thd10k``, ``tone20k``) before the deck benches, so the
-wake runs at ``slow`` and ``fast`` waited for the ``thd10k`` runs and
-the run's length was one ``thd10k`` run and one wake run (617 us). At the
-planned 6.8 s a microsecond and 8 cores that is about 70 min of
-simulation, and at the 16 to 18 s of this machine about 175 min.
+3 x 187 us, ``pd`` and ``active`` 3 x 90 us), against 5472 us before.
+signoff starts the benches in the order in which the rows name them, the
+locked rows first, and not in the order of the ``[[bench]]`` entries: in
+both runs the run folders were made in the order ``thd10k``, ``tone20k``,
+``tone120k``, ``wake``, ``pd``, ``active``, then ``noise`` and the block
+benches, while the configuration lists ``wake`` second. The three
+``thd10k`` runs and five ``tone20k`` runs start together, the sixth
+``tone20k`` run, the ``tone120k`` runs and the wake run at ``tt`` take the
+cores of the first ``tone20k`` runs to end, and the wake runs at ``slow``
+and ``fast`` wait for the next core. In the second run one ``tone20k``
+run, one ``tone120k`` run and the wake run at ``slow`` followed each other
+on one core (634 us, 12:50 to 15:11). In the first they waited for a
+``thd10k`` run (617 us). No order of these runs on 8 cores ends in less
+than 554 us of one core's simulation, because each core that runs a
+``thd10k`` run must run one more long run or leave twelve long runs to
+the other five cores. At the planned 6.8 s a microsecond that is 63 to
+72 min of simulation, and at the 13 to 15 s of this machine 120 to
+160 min. The windows start as early as their pairs and the pre-roll
+allow (section 5.5), and the cheaper settings stall (section 5.10), so
+the run stays over CI's limit on this machine until the clock path costs
+less.
 
 5.9 Wake post without the hold instant
 --------------------------------------
@@ -597,3 +619,35 @@ figures that its post needs. The wake figures of the README come from
 the CI run's own waveforms, posted again with the instant that the deck
 now prints (1.583 us after each rising clock edge, the fixture's
 ``adc_hold``).
+
+5.10 Cheaper settings without the shunts
+----------------------------------------
+The settings were tried once more on the netlist without the shunts, on
+26 Dec, because the decks alone cannot bring the run inside its limit on
+this machine (section 5.8). The 40 us ``active`` deck at ``tt``, four runs
+side by side, one thread each, gave the figures of the table below. The
+supply current agreed within 0.01% in every row.
+
+==================================== ======= ================== ==========
+Settings                             CPU (s) Accepted / rejected Iterations
+==================================== ======= ================== ==========
+reltol 1e-4, xtrtol 7 (committed)    234     27,329 / 9,553     122,422
+reltol 3e-4                          176     19,299 / 6,407     89,400
+xtrtol 21                            165     19,272 / 6,407     90,905
+reltol 3e-4 and xtrtol 21            120     13,203 / 3,526     64,809
+==================================== ======= ================== ==========
+
+A second ``.option`` line changes reltol but leaves trtol at the first
+line's xtrtol (the log still reads "Override trtol to 7"), while the
+``option`` command in the control section before ``tran`` changes both,
+to the same time points as the first line. The whole-filter decks were
+then run with the cheaper settings from the control section (``signoff
+sim``, one thread each). With reltol 3e-4 and xtrtol 21 every run stopped
+with "timestep too small" on node ``mcug``: ``thd10k`` at 56.6 us (``tt``)
+and 46.4 us (``slow``), ``tone20k`` at 75.6 us (``tt``), and ``wake`` at
+90.6 us (``tt``), 51.4 us (``slow``) and 7.2 us (``fast``). With xtrtol 21
+alone ``tone20k`` stopped at 57.4 us and ``wake`` at 49.4 us, both at
+``slow``, and the runs at ``tt`` and ``fast`` were stopped after 11
+minutes. Section 3.2 holds the three attempts of 24 Dec, with the shunts,
+which stalled on the same node. The settings stay at reltol 1e-4 and
+xtrtol 7.

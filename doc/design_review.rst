@@ -211,7 +211,9 @@ following table.
        moves vout's THD at ``tt`` from -74.3 to -72.5 dBc, and with
        xtrtol 20 to -71.1 dBc, and both stall at ``slow``.
      - high
-     - The settings stay at reltol 1e-4 with gear. The run is shortened
+     - The settings stay at reltol 1e-4 with gear. Without the shunts,
+       reltol 3e-4 or xtrtol 21 still stall the whole-filter decks at
+       ``slow`` (KHULP Design Notes, section 5.10). The run is shortened
        through the lengths of the decks (finding 26), and every simulation
        prints its CPU time and time points (``rusage``), which
        ``make cost`` gathers into a table by bench and corner.
@@ -267,6 +269,6 @@ following table.
        1e-12 of the steady state; coefficients of the nominal array leave
        more than 1e-4 on a skewed one; input and state peaks refused past
        their range); each shortened deck against a longer run of the same
-       deck at every corner (KHULP Design Notes, section 5.5), recorded for
-       ``tone20k``, ``tone120k`` and ``thd10k`` (missed at ``fast`` by 0.26 dB
-       of THD), not yet for ``wake``.
+       deck at every corner (KHULP Design Notes, sections 5.5 and 5.7),
+       recorded for ``tone20k``, ``tone120k``, ``wake`` and ``thd10k``
+       (missed at ``fast`` by 0.26 dB of THD).

@@ -30,31 +30,30 @@ macro is inverting (vout - vcm = -H(z) (vin - vcm)).
 ## 1. Results
 
 The figures below come from one whole `.ci/run` on a fresh clone with an
-empty HOME (commit 51bb677, 26 Dec 2026, 06:48 to 09:44 UTC, 175 min
-(10520 s) on 8 cores shared with pair runs of the design notes, exit 1).
-163 tests passed, the array signed off with SIGNOFF PASS, and the macro
-ended with SIGNOFF FAIL, with 28 of 34 spec items and all 3 planted faults
-passed. The items that failed are the 10 kHz rows, whose runs passed their
-100 min time-out, and the two wake rows, whose post stopped on a figure
-that the deck did not print. Both causes are mended since (note c and
-section 4), and no whole run has been made after the mends. The capacitor
-array is simulated from its extracted layout in every filter bench; every
-other block is a schematic with estimated wire loads. Every tone figure
-reads vout at the ADC's hold instant, 2 ns before the bottom plate opens;
-the THD of the bench ADC's held samples is given beside it. The dynamic
-range is an estimate from `.noise` and sampled kT/C, because ngspice has
-no periodic noise analysis. The model figures come from the real-number
-model at the extracted ratios, with the OTA gain of the same corner's
-ota_loop run. The datasheet (doc/datasheet.rst) gives the same figures
-with their curves.
+empty HOME (commit e3dd155, 26 Dec 2026, 12:50 to 15:12 UTC, 142 min
+(8500 s) on 8 cores, exit 0). Four pair runs of the design notes shared
+the machine for its last 48 min, beside its two last wake runs. 167 tests
+passed, the array signed off with SIGNOFF PASS, and the macro signed off
+with SIGNOFF PASS, with all 34 spec items and all 3 planted faults passed.
+The lock comparison was not applicable, because the clone had no locked
+originals beside it. The run is over CI's limit of 120 min (section 4).
+The capacitor array is simulated from its extracted layout in every filter
+bench; every other block is a schematic with estimated wire loads. Every
+tone figure reads vout at the ADC's hold instant, 2 ns before the bottom
+plate opens; the THD of the bench ADC's held samples is given beside it.
+The dynamic range is an estimate from `.noise` and sampled kT/C, because
+ngspice has no periodic noise analysis. The model figures come from the
+real-number model at the extracted ratios, with the OTA gain of the same
+corner's ota_loop run. The datasheet (doc/datasheet.rst) gives the same
+figures with their curves.
 
 | Figure | tt | slow | fast | Limit | Bench |
 |---|---|---|---|---|---|
-| Gain, 2 Vpp 10 kHz (dB) | -0.992 | -0.998 | -0.992 | -1.6 to -0.4 | thd10k (c) |
-| THD, 2 Vpp 10 kHz through 1 kohm, vout at the hold (dBc) | -74.1 | -67.3 | -80.6 | at most -60 (stretch -70) | thd10k (c) |
-| THD, the same, held ADC samples (dBc) | -72.4 | -66.8 | -78.4 | | thd10k (c) |
-| LDI response against transistors, 10 kHz (dB) | 0.003 | 0.003 | 0.004 | at most 0.3 | thd10k (c) |
-| Output offset, vout - (2 vcm - vin) (mV) | -3.27 | -1.59 | -3.69 | | thd10k (c) |
+| Gain, 2 Vpp 10 kHz (dB) | -0.992 | -0.998 | -0.992 | -1.6 to -0.4 | thd10k |
+| THD, 2 Vpp 10 kHz through 1 kohm, vout at the hold (dBc) | -74.1 | -67.3 | -80.6 | at most -60 (stretch -70) | thd10k |
+| THD, the same, held ADC samples (dBc) | -72.4 | -66.8 | -78.4 | | thd10k |
+| LDI response against transistors, 10 kHz (dB) | 0.003 | 0.003 | 0.004 | at most 0.3 | thd10k |
+| Output offset, vout - (2 vcm - vin) (mV) | -3.27 | -1.59 | -3.69 | | thd10k |
 | Gain, 2 Vpp 20 kHz (dB) | -1.189 | -1.191 | -1.193 | -1.6 to -0.4 | tone20k |
 | Gain, 20 kHz, 3 mismatch samples at tt (dB) | -1.208 to -1.185 | | | -1.6 to -0.4 | tone20k |
 | LDI response against transistors, 20 kHz (dB) | 0.012 | 0.015 | 0.017 | at most 0.3 | tone20k |
@@ -92,17 +91,6 @@ The capacitor array passes the kit's DRC deck and LVS, and its planted
 layout fault (a feed across ci1's top plates) is caught by the stray row.
 Rows that are not met yet, or not built, are listed with their reason in
 `signoff/pending`, which CI prints.
-
-(c) The three thd10k runs of this CI run passed their 100 min time-out
-and printed no figure. The 10 kHz rows come from the same deck run to
-427 us at each corner on 26 Dec (one thread each, in the run folders of
-a signoff sim of commit 557024f, whose 10 kHz deck differs from the
-committed one in its length alone), read at the committed windows
-from 140 us after the release. Through 367 us that run is the committed
-deck: the tone20k runs of 257 us read the CI run's 20 kHz figures to
-every printed digit at the same windows. The wake rows come from the CI
-run's waveforms, posted again with the ADC's hold instant that the wake
-deck now prints (KHULP Design Notes, section 5.9).
 
 ## 2. Use
 
@@ -168,73 +156,76 @@ configuration in `signoff/`.
 The whole-filter benches dominate the run. Every deck prints its CPU time
 and time points after each analysis (ngspice `rusage`), and
 `make cost RUN=build/signoff/khulp` gathers them. The table below is that
-of the CI run of section 1 (commit 51bb677, 26 Dec 2026), with the
+of the CI run of section 1 (commit e3dd155, 26 Dec 2026), with the
 simulator at reltol 1e-4 and gear integration and one thread a run.
 
 | Bench | Point | ngspice runs | CPU min | Accepted | Rejected | Wall min |
 |---|---|---|---|---|---|---|
-| wake | slow | 1 | 74.0 | 297192 | 114123 | 174.9 |
-| wake | tt | 1 | 69.3 | 297507 | 111684 | 130.3 |
-| wake | fast | 1 | 68.0 | 293290 | 109430 | 169.0 |
-| tone20k | slow | 2 | 60.0 | 233337 | 89639 | 60.1 |
-| tone20k | tt_sample_1 | 2 | 59.0 | 233436 | 85656 | 59.1 |
-| tone20k | tt | 2 | 59.0 | 233261 | 86223 | 59.1 |
-| tone20k | fast | 2 | 58.7 | 230440 | 85610 | 58.8 |
-| tone20k | tt_sample_2 | 2 | 58.0 | 233315 | 83200 | 58.1 |
-| tone20k | tt_sample_3 | 2 | 55.6 | 233320 | 87629 | 55.7 |
-| tone120k | slow | 1 | 52.3 | 207909 | 81342 | 112.3 |
-| tone120k | tt | 1 | 50.7 | 209054 | 79197 | 110.4 |
-| tone120k | fast | 1 | 47.9 | 206226 | 77466 | 108.1 |
-| active | tt | 1 | 8.9 | 27329 | 9553 | 114.9 |
-| pd | fast | 1 | 4.9 | 18206 | 5603 | 105.8 |
-| phases | tt | 1 | 2.1 | 33864 | 6059 | 115.3 |
-| phases | fast | 1 | 2.1 | 33711 | 5809 | 115.7 |
-| phases | slow | 1 | 2.1 | 33680 | 5852 | 115.6 |
-| buffer_kick | tt | 1 | 0.9 | 44552 | 9934 | 0.9 |
-| ota_settle | slow | 1 | 0.9 | 21523 | 124 | 0.9 |
-| ota_settle | tt | 1 | 0.8 | 21536 | 104 | 0.8 |
-| buffer_kick | fast | 1 | 0.8 | 44974 | 10095 | 0.8 |
-| buffer_kick | slow | 1 | 0.8 | 43359 | 9931 | 0.8 |
-| ota_settle | fast | 1 | 0.7 | 21547 | 107 | 0.7 |
-| startup | slow | 1 | 0.3 | 8142 | 92 | 0.3 |
-| vcm_z | slow | 1 | 0.3 | 12064 | 532 | 0.3 |
-| startup | tt | 1 | 0.3 | 8126 | 78 | 0.3 |
-| startup | fast | 1 | 0.2 | 8110 | 67 | 0.2 |
-| vcm_z | fast | 1 | 0.2 | 12297 | 564 | 0.2 |
-| vcm_z | tt | 1 | 0.2 | 12100 | 529 | 0.2 |
-| ota_loop | tt | 1 | 0.1 | 0 | 0 | 0.1 |
+| thd10k | slow | 1 | 92.5 | 449184 | 172181 | 92.6 |
+| thd10k | fast | 1 | 91.0 | 445125 | 165501 | 91.1 |
+| thd10k | tt | 1 | 90.2 | 450379 | 166340 | 90.3 |
+| wake | tt | 1 | 58.9 | 297507 | 111684 | 106.3 |
+| wake | slow | 1 | 54.5 | 297192 | 114123 | 141.2 |
+| wake | fast | 1 | 52.5 | 293290 | 109430 | 141.3 |
+| tone20k | tt_sample_3 | 2 | 48.1 | 233320 | 87629 | 48.2 |
+| tone20k | tt | 2 | 46.5 | 233261 | 86223 | 46.6 |
+| tone120k | slow | 1 | 45.8 | 207909 | 81342 | 91.1 |
+| tone20k | slow | 2 | 45.3 | 233337 | 89639 | 45.4 |
+| tone20k | tt_sample_2 | 2 | 44.4 | 233315 | 83200 | 44.5 |
+| tone20k | tt_sample_1 | 2 | 43.6 | 233436 | 85656 | 43.7 |
+| tone20k | fast | 2 | 43.5 | 230440 | 85610 | 43.6 |
+| tone120k | fast | 1 | 42.5 | 206226 | 77466 | 88.7 |
+| tone120k | tt | 1 | 42.1 | 209054 | 79197 | 86.6 |
+| active | tt | 1 | 5.3 | 27329 | 9553 | 96.4 |
+| pd | fast | 1 | 3.1 | 18206 | 5603 | 94.2 |
+| phases | tt | 1 | 1.6 | 33864 | 6059 | 95.6 |
+| phases | fast | 1 | 1.6 | 33711 | 5809 | 96.2 |
+| phases | slow | 1 | 1.5 | 33680 | 5852 | 95.7 |
+| ota_settle | slow | 1 | 0.6 | 21523 | 124 | 0.6 |
+| ota_settle | tt | 1 | 0.6 | 21536 | 104 | 0.6 |
+| buffer_kick | fast | 1 | 0.5 | 44974 | 10095 | 0.6 |
+| ota_settle | fast | 1 | 0.5 | 21547 | 107 | 0.5 |
+| buffer_kick | tt | 1 | 0.5 | 44552 | 9934 | 0.5 |
+| buffer_kick | slow | 1 | 0.4 | 43359 | 9931 | 0.5 |
+| startup | slow | 1 | 0.2 | 8142 | 92 | 0.2 |
+| startup | tt | 1 | 0.1 | 8126 | 78 | 0.1 |
+| startup | fast | 1 | 0.1 | 8110 | 67 | 0.1 |
+| vcm_z | fast | 1 | 0.1 | 12297 | 564 | 0.1 |
+| vcm_z | slow | 1 | 0.1 | 12064 | 532 | 0.1 |
 | faults/ota_cascode_gate_vbn/run |  | 3 | 0.1 | 0 | 0 | 0.1 |
-| ota_loop | slow | 1 | 0.1 | 0 | 0 | 0.1 |
-| ota_loop | tt_temp_-40 | 1 | 0.1 | 0 | 0 | 0.1 |
-| ota_loop | slow_temp_-40 | 1 | 0.1 | 0 | 0 | 0.1 |
-| ota_loop | fast | 1 | 0.1 | 0 | 0 | 0.1 |
-| ota_loop | fast_temp_-40 | 1 | 0.1 | 0 | 0 | 0.1 |
-| ota_loop | tt_temp_85 | 1 | 0.1 | 0 | 0 | 0.1 |
-| ota_loop | slow_temp_85 | 1 | 0.1 | 0 | 0 | 0.1 |
-| ota_loop | fast_temp_85 | 1 | 0.1 | 0 | 0 | 0.1 |
+| vcm_z | tt | 1 | 0.1 | 12100 | 529 | 0.1 |
+| ota_loop | tt_temp_-40 | 1 | 0.0 | 0 | 0 | 0.1 |
+| ota_loop | tt | 1 | 0.0 | 0 | 0 | 0.1 |
+| ota_loop | slow_temp_-40 | 1 | 0.0 | 0 | 0 | 0.1 |
+| ota_loop | slow | 1 | 0.0 | 0 | 0 | 0.0 |
+| ota_loop | fast | 1 | 0.0 | 0 | 0 | 0.0 |
+| ota_loop | tt_temp_85 | 1 | 0.0 | 0 | 0 | 0.0 |
+| ota_loop | fast_temp_85 | 1 | 0.0 | 0 | 0 | 0.0 |
+| ota_loop | slow_temp_85 | 1 | 0.0 | 0 | 0 | 0.0 |
+| ota_loop | fast_temp_-40 | 1 | 0.0 | 0 | 0 | 0.0 |
+| faults/buffer_miller_cap_small/run |  | 3 | 0.0 | 0 | 0 | 0.0 |
 | buffer_thd | tt_sample_2 | 1 | 0.0 | 0 | 0 | 0.0 |
 | buffer_thd | tt_sample_3 | 1 | 0.0 | 0 | 0 | 0.0 |
-| faults/buffer_miller_cap_small/run |  | 3 | 0.0 | 0 | 0 | 0.0 |
 | buffer_thd | tt_sample_1 | 1 | 0.0 | 0 | 0 | 0.0 |
-| buffer_loop | tt | 1 | 0.0 | 0 | 0 | 0.0 |
-| buffer_loop | slow | 1 | 0.0 | 0 | 0 | 0.0 |
-| noise | slow | 3 | 0.0 | 0 | 0 | 0.1 |
-| noise | tt | 3 | 0.0 | 0 | 0 | 0.1 |
 | noise | fast | 3 | 0.0 | 0 | 0 | 0.1 |
+| noise | slow | 3 | 0.0 | 0 | 0 | 0.1 |
+| buffer_loop | tt | 1 | 0.0 | 0 | 0 | 0.0 |
+| noise | tt | 3 | 0.0 | 0 | 0 | 0.1 |
+| buffer_loop | slow | 1 | 0.0 | 0 | 0 | 0.0 |
 | buffer_loop | fast | 1 | 0.0 | 0 | 0 | 0.0 |
 
-total CPU 739.7 min in 65 ngspice runs at 49 points; wall 175.2 min from the first to the last file of the run folder.
+total CPU 859.0 min in 68 ngspice runs at 52 points; wall 141.6 min from the first to the last file of build/signoff/khulp
 
 The decks hold 3864 us of whole-filter transient, against 5472 us before
-the pre-roll and the shorter windows (KHULP Design Notes, section 5). The
-machine of this run ran them at 16 to 18 s of CPU a microsecond, about
-2.5 times the 6.8 s on which the 450 CPU-minute budget rests (its `active`
-run at tt took 290 to 324 s where the review's table gives 149 s), and
-pair runs of the design notes shared its cores. So the run took
-175 min (10520 s, exit 1), and its three thd10k runs passed their 100 min time-out,
-which is now 150 min. At 6.8 s a microsecond the longest chain of runs
-(one thd10k run and one wake run, 617 us) takes about 70 min. The run is
-listed as open in `signoff/pending` against the 60 min budget.
+the pre-roll and the shorter windows (KHULP Design Notes, section 5). This
+machine ran them at 13 to 15 s of CPU a microsecond with every core busy
+(thd10k 90 to 93 min for 367 us), about twice the 6.8 s on which the
+450 CPU-minute budget rests. signoff starts the benches in the order in
+which the rows name them, so one tone20k run, one tone120k run and the
+wake run at slow followed each other on one core (634 us), and the run
+took 142 min, over CI's limit of 120 min. Cheaper solver settings stall the whole-filter decks
+at slow (KHULP Design Notes, sections 5.8 and 5.10). The run is listed as
+open in `signoff/pending` against the 60 min budget.
 
 ## 5. Layout of the repository
 
