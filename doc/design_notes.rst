@@ -535,15 +535,19 @@ within 0.0007 dB of the windows from 70 us.
 
 5.6 Convergence pair
 --------------------
-The convergence pair of ``thd10k`` at ``tt`` (reltol 3.3e-5 against the
-committed 1e-4, one thread) was started twice on 26 Dec and has no
-figure yet. The first run was stopped by the bench's 100 min limit on a
-machine that ran about half as fast as the one of the review's table
-(section 5.8), and the second was stopped to leave the cores to the CI
-run. The pair of the review on the landed netlist, with the shunts and the
-old 478 us deck, stands until then: vout's THD at the hold moved from
--74.3 to -74.2 dBc at ``tt`` and from -68.2 to -68.3 dBc at ``slow``, and
-the gain by less than 0.001 dB.
+The convergence pair of ``thd10k`` ran the committed deck at ``tt`` with
+reltol 3.3e-5 (26 Dec, ``signoff sim`` of commit e3dd155, one thread,
+100 min of CPU, 644,702 accepted and 229,182 rejected points, beside the
+CI run of section 5.8 for its first 47 min). Against that CI run at
+reltol 1e-4, the gain moved by 0.0006 dB (-0.99239 to -0.99299 dB) and the
+output offset by 0.018 mV, but vout's THD at the hold moved by 0.29 dB
+(-74.07 to -73.79 dBc). The held samples moved from -72.41 to -72.08 dBc,
+v3 from -80.75 to -80.81 dBc and v1 from -77.05 to -79.20 dBc. The
+committed setting therefore holds the gain, but not the THD within the
+0.2 dB of the deck pairs. Both readings meet the -60 dBc row and the
+-70 dBc stretch. The review's pair on the landed netlist, with the shunts
+and the old 478 us deck, had moved the THD by 0.1 dB. The pair is listed
+as open after this first attempt.
 
 5.7 Wake deck
 -------------

@@ -219,7 +219,8 @@ following table.
        ``make cost`` gathers into a table by bench and corner.
      - The convergence pair of ``thd10k`` at ``tt`` and ``slow`` in the
        review, on the landed netlist; its repetition at reltol 3.3e-5 on
-       the new deck has no figure yet (KHULP Design Notes, section 5.6).
+       the new deck at ``tt`` holds the gain within 0.0006 dB and moves
+       vout's THD by 0.29 dB (KHULP Design Notes, section 5.6, open).
        The CI run's cost table in the README.
    * - 20
      - The tone rows read the held value after the bench ADC's switches
