@@ -628,18 +628,18 @@ now prints (1.583 us after each rising clock edge, the fixture's
 ----------------------------------------
 The settings were tried once more on the netlist without the shunts, on
 26 Dec, because the decks alone cannot bring the run inside its limit on
-this machine (section 5.8). The 40 us ``active`` deck at ``tt``, four runs
-side by side, one thread each, gave the figures of the table below. The
+this machine (section 5.8). The 40 us ``active`` deck at ``tt``, two to four
+runs side by side, one thread each, gave the figures of the table below. The
 supply current agreed within 0.01% in every row.
 
-==================================== ======= ================== ==========
-Settings                             CPU (s) Accepted / rejected Iterations
-==================================== ======= ================== ==========
-reltol 1e-4, xtrtol 7 (committed)    234     27,329 / 9,553     122,422
-reltol 3e-4                          176     19,299 / 6,407     89,400
-xtrtol 21                            165     19,272 / 6,407     90,905
-reltol 3e-4 and xtrtol 21            120     13,203 / 3,526     64,809
-==================================== ======= ================== ==========
+================================= ======= =================== ==========
+Settings                          CPU (s) Accepted / rejected Iterations
+================================= ======= =================== ==========
+reltol 1e-4, xtrtol 7 (committed) 234     27,329 / 9,553      122,422
+reltol 3e-4                       176     19,299 / 6,407      89,400
+xtrtol 21                         165     19,272 / 6,407      90,905
+reltol 3e-4 and xtrtol 21         120     13,203 / 3,526      64,809
+================================= ======= =================== ==========
 
 A second ``.option`` line changes reltol but leaves trtol at the first
 line's xtrtol (the log still reads "Override trtol to 7"), while the
