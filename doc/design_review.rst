@@ -212,8 +212,8 @@ following table.
        xtrtol 20 to -71.1 dBc, and both stall at ``slow``.
      - high
      - The settings stay at reltol 1e-4 with gear. Without the shunts,
-       reltol 3e-4 or xtrtol 21 still stall the whole-filter decks at
-       ``slow`` (KHULP Design Notes, section 5.10). The run is shortened
+       reltol 3e-4 with xtrtol 21, and xtrtol 21 alone, still stall the
+       whole-filter decks at ``slow`` (KHULP Design Notes, section 5.10). The run is shortened
        through the lengths of the decks (finding 26), and every simulation
        prints its CPU time and time points (``rusage``), which
        ``make cost`` gathers into a table by bench and corner.
