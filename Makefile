@@ -77,7 +77,7 @@ rules: $(RULES_GDS)
 # ----------------------------------------------------------------------------
 # Crossings of the ranges, outside CI
 # ----------------------------------------------------------------------------
-CROSSINGS        := ss_cold_high ss_hot_low ff_hot_low ff_cold_high ss_passive_bcs ff_passive_wcs
+CROSSINGS        := ss_cold_high ss_hot_low ff_hot_low ff_cold_high ss_passive_bcs ff_passive_wcs ss_cold_high_core_low
 CROSSING_BENCHES := ota_loop buffer_loop buffer_kick startup vcm_z phases active
 
 crossings: $(addprefix crossing-,$(CROSSING_BENCHES))

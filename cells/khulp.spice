@@ -16,7 +16,7 @@ xshrst   int_rst rst  rstb  vddd vdda vss lvlshift
 * ----------------------------------------------------------------------------
 * Clock phases
 * ----------------------------------------------------------------------------
-xphase   clkh p1 p1b p2 p2b p1e p1eb p2e p2eb vdda vss phasegen
+xphase   clkh clkhb p1 p1b p2 p2b p1e p1eb p2e p2eb vdda vss phasegen
 
 * ----------------------------------------------------------------------------
 * Bias, analog ground and buffers
