@@ -39,6 +39,12 @@ xtrkp   out  trkb adca vdda sg13_hv_pmos w=12u l=0.45u
 xcs     adca adcb cap_cmim w=36.35u l=36.35u             $ 2 pF
 xbotsw  adcb bot  0    0    sg13_hv_nmos w=4u l=0.45u
 xrstsw  adca rstadc mid 0   sg13_hv_nmos w=2u l=0.45u
+* both plates held for the first 0.5 us, so that the operating point has
+* no floating node (the first conversion starts at 1.1 us)
+vini    inis  0 pwl(0 {vdd} 0.5u {vdd} 0.502u 0)
+rini    inis  ini 100
+xinia   adca ini mid 0      sg13_hv_nmos w=2u l=0.45u
+xinib   adcb ini 0   0      sg13_hv_nmos w=2u l=0.45u
 .csparam adc_hold_s       = 1.583u
 .csparam adc_first_hold_s = 1.79u
 

@@ -116,7 +116,8 @@ while cycle <= 20
     let lead_n = min(lead_n, min(m1 - e1, m2 - e2))
     let lead_p = min(lead_p, min(n1 - f1, n2 - f2))
   end
-  * the two polarities of each line at mid-supply, both edges
+  * the two polarities of each line at mid-supply: the p1 lines as they
+  * fall and the p2 lines as they rise (the two halves are one circuit)
   meas tran s1 when v(p1)=$&mid   fall=$&cycle td=6u
   meas tran s2 when v(p1b)=$&mid  rise=$&cycle td=6u
   meas tran s3 when v(p1e)=$&mid  fall=$&cycle td=6u

@@ -27,8 +27,8 @@ iz    0    vcm dc 0 ac 1                             $ test current for |Zout|
 * opposite phases, which draws the 1.3 uA of the full filter at 2 MHz.
 vsig  sigs 0 {vdd/2+0.8}
 rsig  sigs sig 1k
-vp1   p1   0 pulse(0 {vdd} 0    5n 5n 240n 500n)
-vp1b  p1b  0 pulse({vdd} 0 0    5n 5n 240n 500n)
+vp1   p1   0 pulse({vdd} 0 245n 5n 5n 250n 500n)
+vp1b  p1b  0 pulse(0 {vdd} 245n 5n 5n 250n 500n)
 vp2   p2   0 pulse(0 {vdd} 250n 5n 5n 240n 500n)
 vp2b  p2b  0 pulse({vdd} 0 250n 5n 5n 240n 500n)
 

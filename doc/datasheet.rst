@@ -352,12 +352,12 @@ The following have not been verified:
   schematic with estimated wire loads, and the macro has no top-level
   layout.
 * the THD stretch goal of -70 dBc at slow (-67.3 dBc).
-* the 10 kHz rows and the wake rows in a whole CI run at the committed
-  decks (section 4, notes a and b), and the 10 kHz window at fast, whose
-  THD moved by 0.26 dB against windows 60 us later.
-* the convergence pair of the new 10 kHz deck and the pairs of the 10 kHz
-  and wake decks against longer runs, which are not yet recorded (KHULP
-  Design Notes, section 5.5).
+* the 10 kHz window at fast, whose THD moved by 0.26 dB against windows
+  60 us later, and the 10 kHz deck's convergence pair at tt, whose THD
+  moved by 0.29 dB at a tolerance three times tighter (KHULP Design Notes,
+  sections 5.5 and 5.6); both were first attempts.
+* the output offset over the mismatch samples: it is printed but has no
+  row yet.
 * the sequencer's timing comes from the OpenROAD flow on sg13g2_stdcell
   at its slow and fast Liberty corners, not from a drawn macro.
 * the board filter of section 6.1.

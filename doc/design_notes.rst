@@ -655,3 +655,161 @@ alone ``tone20k`` stopped at 57.4 us and ``wake`` at 49.4 us, both at
 minutes. Section 3.2 holds the three attempts of 24 Dec, with the shunts,
 which stalled on the same node. The settings stay at reltol 1e-4 and
 xtrtol 7.
+
+6. Phase generator
+==================
+
+6.1 Both polarities and the slow nodes
+--------------------------------------
+The first phase generator drove p1eb one weak inverter after p1e, and p1b
+one stage ahead of p1, and set its delays with current-starved nodes
+(6 uA into 38 fF, 9 uA into 14 fF) that ramped for about 10 ns into a
+restoring inverter. The ``phases`` bench measured only p1e against p1, at
+half the supply, with twelve switches on each main line and 20 fF of wire.
+The bench now carries the macro's loads (seven transmission gates on each
+main line and three on each early line, 40 and 30 fF of wire), starts from
+ramped supplies with ``uic`` as the filter decks do, and reads both
+polarities. A line counts as off below 30% of vdda (nmos gates) or above
+70% (pmos gates): a switch that passes the bottom of the signal range,
+vcm - 1 V, turns on with its gate a threshold above that, which is above
+30% of vdda at every supply. The non-overlap runs from the last line of
+one phase off to the first line of the other on; the early lead is read on
+each polarity at 30, 50 and 70% of vdda; ``polarity_skew_ns`` is the
+largest time between the two polarities of one line at mid-supply, read
+on the p1 lines as they fall and on the p2 lines as they rise, the two
+halves of the generator being one circuit (own row
+``phase_polarity_skew``, at most 2 ns).
+
+Run on the first generator (``signoff sim`` of 26 Dec, a scratch copy with
+the new bench), the pmos half missed the 3 ns lead at every corner:
+
+======================== ===== ===== ===== ============
+Figure (ns)              tt    slow  fast  ff 3.6 V -40
+======================== ===== ===== ===== ============
+Non-overlap              15.29 16.15 14.29 9.39
+Early lead, nmos lines   7.85  7.77  7.70  4.87
+Early lead, pmos lines   2.76  2.57  2.94  1.80
+Polarity skew            4.56  4.65  4.31  2.77
+======================== ===== ===== ===== ============
+
+6.2 The generator of full-swing stages
+--------------------------------------
+The generator is now dual-rail from the level shifter's complementary
+outputs: each phase starts from a NOR on the true rail and a NAND on the
+complement rail, the early lines are one stage after them and the main
+lines two, so both lines of a pair come from the same stage. Every delay
+is an inverter with one long device, slow in the direction that ends a
+phase and fast in the other, loaded only by the next gate: no capacitor
+and no current source. The other phase starts from the main line sensed at
+its load, through two such inverters. The cell has 52 devices and no MIM
+against 38 devices and 4 MIMs before.
+
+A first cut built the delays from chains of symmetric inverters of 4 um
+length on both rails (110 devices). On the 40 us ``active`` deck at ``tt``
+(one thread, two runs side by side) it took 343 s against 196 s for the
+first generator, with 33,976 accepted and 13,106 rejected points against
+27,329 and 9,553. Every device costs the solver at every iteration: 36
+inverters that never switch, added to the first generator, took the same
+deck from 196 to 255 s. Stages slow in one direction only need two stages
+where the symmetric chain needed five.
+
+The kept generator, ``phases`` at every corner and at the crossings
+(``signoff sim`` and ``make crossings`` of 26 Dec, committed settings):
+
+================================ ============ ========== ======== ======
+Corner                           Non-overlap  Early lead  Skew     Idd
+                                 (ns)         (ns)        (ns)     (uA)
+================================ ============ ========== ======== ======
+tt                               18.85        6.18        0.97     5.04
+slow                             16.35        6.10        0.54     4.19
+fast                             21.53        6.29        1.27     6.24
+ss, 3.6 V, -40 C                 13.81        4.97        0.40
+ss, 3.0 V, 85 C                  26.27        9.15        1.61
+ff, 3.0 V, 85 C                  25.10        7.51        1.35
+ff, 3.6 V, -40 C                 13.18        3.98        0.39
+ss, passives bcs                 16.22        5.67        0.46
+ff, passives wcs                 21.72        6.77        1.38
+ss, 3.6 V, -40 C, vcore 1.08 V   13.81        4.97        0.40
+================================ ============ ========== ======== ======
+
+The lead is the smaller of the two polarities (nmos lines 7.00, 6.45 and
+7.31 ns at tt, slow and fast). No run printed ngspice's transient fallback.
+p1 starts about 31 ns after the clock's rising edge at ``tt``, as before,
+and up to about 49 ns at ss, 3.0 V and 85 C in a scratch bench of the
+generator alone (ideal clock into the level shifter), still inside the
+ADC's track start.
+
+6.3 Cost and the cheaper settings, fifth attempt
+------------------------------------------------
+The 40 us ``active`` deck at ``tt``, three runs side by side (one thread
+each, 26 Dec): the first generator 226 s (27,329 accepted, 9,553 rejected,
+122,422 iterations), a first form of the kept one with one more fast
+inverter on each rail 258 s (27,667, 9,165, 130,613), the kept generator
+243 s (27,132, 8,963, 123,480). The new generator keeps the time points
+of the old one and costs about 7% more for its 14 more devices. The
+review's ideal phase sources (441 points a period against 617) are out of
+reach for real stages, as the review expected.
+
+The review traced the stalls of the cheaper settings to the old
+generator's slow nodes, so xtrtol 21 was set from each deck's control
+section once more, in scratch copies run to 80 us (``signoff sim``, one
+thread each). The first generator had stopped the ``wake`` deck at
+``slow`` at 49.4 us (section 5.10). With ideal phase sources in its place,
+the symmetric-chain cut, or the first form of the kept generator, the
+``wake`` deck at ``slow`` ran through. On the kept generator, nine runs
+side by side: ``wake`` ran through at ``tt``, ``slow`` and ``fast`` (670,
+691 and 670 s), ``tone20k`` at all three (712, 791 and 712 s),
+``tone120k`` at ``slow`` and ``fast`` (687 and 684 s), but ``tone120k`` at
+``tt`` stopped with "timestep too small" on ``mcug`` at 64.88 us, at the
+start of p2. reltol 3e-4 with xtrtol 21 stopped the ``wake`` deck at
+``slow`` at 60.63 us on ``mcug`` with the first form. The stall is
+therefore not the generator's alone, and the settings stay at reltol 1e-4
+and xtrtol 7; this is the fifth recorded attempt on them.
+
+6.4 Crossings
+-------------
+``make crossings`` ran every block bench again at the committed settings
+on 26 Dec, on the kept generator, with the crossing ss, 3.6 V, -40 C and
+vcore 1.08 V added (the level shifter's hardest pairing). Every row held
+at every crossing. ``active`` ran through at every crossing (0.409 to
+0.422 mA), where it had stalled at two under the looser settings of
+24 Dec (section 3.9). Only ``phases`` and ``active`` have a core supply,
+so the other benches repeat ss, 3.6 V, -40 C on the new crossing. The
+non-overlap and lead at the crossings are in section 6.2.
+
+========================== ====== ==== ====== ===== ======= ====== =========
+Crossing                   OTA PM OTA  Buffer vcm   Startup vcm    Buffer
+                           (deg)  gain PM     Zout  (us)    recov. kick THD
+                                  (dB) (deg)  (ohm)         (ns)   (dBc)
+========================== ====== ==== ====== ===== ======= ====== =========
+ss, 3.6 V, -40             68.4   83.7 75.4   39.0  5.23    59.6   -89.0
+ss, 3.0 V, 85              71.4   76.8 78.0   62.7  5.35    90.4   -83.6
+ff, 3.0 V, 85              67.7   74.1 69.1   47.6  3.61    77.6   -81.9
+ff, 3.6 V, -40             64.8   82.5 71.1   29.6  3.53    53.9   -92.9
+ss, bcs R C                65.8   79.6 73.8   33.1  3.53    60.2   -85.6
+ff, wcs R C                71.0   82.8 76.2   56.3  5.35    81.5   -90.9
+ss, 3.6 V, -40, vcore 1.08 68.4   83.7 75.4   39.0  5.23    59.6   -89.0
+========================== ====== ==== ====== ===== ======= ====== =========
+
+6.5 Operating points of the block benches
+-----------------------------------------
+Without the solver's shunts, ``startup``, ``vcm_z`` and ``buffer_kick``
+found their operating point only through ngspice's transient fallback in
+the CI run of 26 Dec, and so did every crossing in ``make crossings``
+above, which ran before this fix. In ``vcm_z`` both kick-load branch
+capacitors sat between open switches at time zero, and in ``buffer_kick``
+both plates of the bench ADC's capacitor. ``vcm_z`` now starts with p1
+high (the same waveform from 5 ns on), and ``buffer_kick`` holds both
+plates for the first 0.5 us with two bench switches, before the first
+conversion at 1.1 us. ``signoff sim`` at every corner (26 Dec) then
+printed no fallback note, with ``vcm_zout`` 43.61, 39.72 and 46.87 ohm,
+``vcm_recovery`` 70.51, 61.74 and 76.10 ns, ``buffer_recovery`` -87.75,
+-88.36 and -92.87 dBc and ``adc_settling`` 3.2, 4.5 and 2.4 uV at
+``tt``, ``slow`` and ``fast``, against 43.6, 39.7 and 46.9 ohm, 70.4,
+61.5 and 75.8 ns and -87.7, -88.2 and -93.0 dBc in the CI run of 26 Dec.
+``startup`` still needs the fallback at ``slow``: in power-down most of
+its nodes are held only by leakage, and the power-down currents that it
+prints need that settled state, which a run from ramped supplies with
+``uic`` does not reach in its 2 us (0.0017 nA against 2.6 nA of bias
+current at ``tt``). Drawing the 1.3 uA vcm load only from the release on
+did not remove it. It stays listed as open.

@@ -10,9 +10,9 @@ and 12 come from a second reading of the plan and the specification, and
 findings 13 to 18 from a review of the first transistor cut, whose long
 benches were rerun with node saves. Findings 19 to 26 come from a review of
 the corners, the drawn array and the model, and of a sign-off run that no
-longer fitted in CI's time. Of these, findings 21 to 24 (supply rejection,
-the phase generator's logic depths, the buffer's block bench and the
-crossings) are not yet carried out and are not in the table.
+longer fitted in CI's time. Of these, findings 21 and 23 (supply rejection and
+the buffer's block bench) are not yet carried out and are not in the
+table.
 
 1. Findings
 ===========
@@ -236,6 +236,35 @@ following table.
      - ``atten_120k`` and ``ldi_120k`` at every corner at the committed
        settings; ``tests/test_post.py`` (a held value that jumps moves only
        the held figure).
+   * - 22
+     - ``phase_early`` measured only p1e against p1. p1eb was one weak
+       inverter after p1e while p1b came one stage ahead of p1, so the pmos
+       half of the virtual-ground switch led by 2.27 to 2.79 ns at ff,
+       3.6 V, -40 C with the macro's wire loads, below the 3 ns row, which
+       could not see it.
+     - medium
+     - A dual-rail phase generator from the level shifter's complementary
+       outputs: p1e and p1eb, and p1 and p1b, each from one stage. The
+       ``phases`` bench carries the macro's loads, reads the lead on both
+       polarities at 30, 50 and 70% of vdda and the skew between them (own
+       row ``phase_polarity_skew``), and counts a line off at 30 or 70%.
+     - ``phases`` at every corner and ``make crossings`` (KHULP Design
+       Notes, sections 6.1 and 6.2): the first generator led by 2.57 to
+       2.94 ns on the pmos lines at the corners and 1.80 ns at ff, 3.6 V,
+       -40 C; the new one by 3.98 ns or more everywhere, with both
+       polarities within 1.61 ns of each other.
+   * - 24
+     - No crossing ran vcore 1.08 V with vdda 3.6 V, the level shifter's
+       hardest pairing. The plan gave the synchroniser latency as 1 to
+       1.5 us where the sequencer gives 0.5 to 1 us. The ``phases`` bench's
+       operating point converged only through the transient fallback.
+     - low
+     - The crossing ss, 3.6 V, -40 C with vcore 1.08 V; the plan corrected
+       (``sync_latency`` removed); the ``phases`` bench starts from ramped
+       supplies with ``uic`` as the filter decks do.
+     - ``make crossings`` of 26 Dec with the new crossing, every row held
+       (KHULP Design Notes, section 6.4); ``phases`` at every corner with
+       no fallback note.
    * - 25
      - The configuration's ``rshunt=1e10`` put 10 Gohm from every node to
        ground, the internal node of every cap_cmim unit included. Each
