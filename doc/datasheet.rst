@@ -131,7 +131,7 @@ passives) and fast (ff devices, 3.6 V, 85 C, best-case passives). Transistor
 figures come from the filter with the capacitor array extracted from its
 layout and every other block as a schematic with estimated wire loads.
 Unless a row says otherwise they come from the CI run of 26 Dec 2026,
-12:50 UTC (commit e3dd155), and every tone figure reads vout at the ADC's hold
+19:37 UTC (commit 6f0b98d), and every tone figure reads vout at the ADC's hold
 instant. All figures are untrimmed.
 
 .. list-table::
@@ -146,39 +146,45 @@ instant. All figures are untrimmed.
    * - Gain, 2 Vpp 10 kHz (dB)
      - -0.992
      - -0.998
-     - -0.992
+     - -0.991
      - -1.6 to -0.4
      - transistors
    * - Gain, 2 Vpp 20 kHz (dB)
-     - -1.189
-     - -1.191
+     - -1.188
+     - -1.190
      - -1.193
      - -1.6 to -0.4
      - transistors
    * - Gain, 20 kHz, 3 mismatch samples (dB)
-     - -1.208 to -1.185
+     - -1.200 to -1.169
      -
      -
      - -1.6 to -0.4
      - transistors
    * - Attenuation at 120 kHz (dB)
-     - 52.81
      - 52.80
-     - 52.96
+     - 52.80
+     - 52.97
      - at least 40
      - transistors
    * - THD, 2 Vpp 10 kHz through 1 kohm, vout at the ADC's hold (dBc)
-     - -74.1
-     - -67.3
-     - -80.6
+     - -76.9
+     - -67.5
+     - -77.4
      - at most -60
      - transistors
    * - THD, the same, held samples of the bench ADC (dBc)
-     - -72.4
-     - -66.8
-     - -78.4
+     - -74.9
+     - -67.1
+     - -76.5
      -
      - transistors
+   * - Output offset, vout - (2 vcm - vin), untrimmed (mV)
+     - 2.66
+     - 1.28
+     - 5.79
+     -
+     - transistors; 6.88, 1.97 and 3.12 on the 3 mismatch samples (tone20k)
    * - Model gain, 20 kHz (dB)
      - -1.180
      - -1.181
@@ -186,13 +192,13 @@ instant. All figures are untrimmed.
      -
      - model at the extracted ratios and the corner's OTA gain (79.7 to 83.4 dB)
    * - Model against transistors, 20 kHz (dB)
+     - 0.008
      - 0.009
-     - 0.011
-     - 0.011
+     - 0.010
      - at most 0.3
      - model and transistors
    * - Model against transistors, 3 mismatch samples (dB)
-     - 0.005 to 0.029
+     - 0.009 to 0.020
      -
      -
      - at most 0.3
@@ -204,21 +210,21 @@ instant. All figures are untrimmed.
      -
      - scipy LDI function at the extracted ratios
    * - Transistors against LDI response, 10 kHz (dB)
-     - 0.003
-     - 0.003
      - 0.004
+     - 0.003
+     - 0.005
      - at most 0.3
      - transistors and LDI function
    * - Transistors against LDI response, 20 kHz (dB)
-     - 0.012
-     - 0.015
-     - 0.017
+     - 0.011
+     - 0.014
+     - 0.016
      - at most 0.3
      - transistors and LDI function
    * - Transistors against LDI response, 120 kHz (dB)
-     - 0.009
-     - 0.002
-     - 0.158
+     - 0.000
+     - 0.001
+     - 0.169
      - at most 0.3
      - transistors and LDI function
    * - Ready after power-down release (us)
@@ -230,7 +236,7 @@ instant. All figures are untrimmed.
    * - Ready after 1% settling of vout (us)
      - 53.0
      - 53.0
-     - 53.0
+     - 52.0
      - at least 0
      - transistors and sequencer
    * - Active current, vdda, vddd and iref (mA)
@@ -351,7 +357,7 @@ The following have not been verified:
 * only the capacitor array is drawn and extracted. Every other block is a
   schematic with estimated wire loads, and the macro has no top-level
   layout.
-* the THD stretch goal of -70 dBc at slow (-67.3 dBc).
+* the THD stretch goal of -70 dBc at slow (-67.5 dBc).
 * the 10 kHz window at fast, whose THD moved by 0.26 dB against windows
   60 us later, and the 10 kHz deck's convergence pair at tt, whose THD
   moved by 0.29 dB at a tolerance three times tighter (KHULP Design Notes,

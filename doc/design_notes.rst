@@ -813,3 +813,25 @@ prints need that settled state, which a run from ramped supplies with
 ``uic`` does not reach in its 2 us (0.0017 nA against 2.6 nA of bias
 current at ``tt``). Drawing the 1.3 uA vcm load only from the release on
 did not remove it. It stays listed as open.
+
+6.6 The sign-off with the new generator
+---------------------------------------
+The clean-clone ``.ci/run`` of commit 6f0b98d (26 Dec, 19:37 to 21:27 UTC,
+empty HOME) passed every row and planted fault and took 109.5 min and
+643.5 CPU-minutes. Against the run of the afternoon with the first
+generator (commit e3dd155), the gains moved by 0.004 dB at most, the
+10 kHz THD at vout at the hold went from -74.07, -67.27 and -80.63 dBc to
+-76.90, -67.54 and -77.42 dBc at ``tt``, ``slow`` and ``fast``, and the
+wake margin at ``fast`` from 53.02 to 52.02 us (one ADC sample). The
+output offset changed sign: -3.27, -1.59 and -3.69 mV became +2.66, +1.28
+and +5.79 mV, and the three mismatch samples read +6.88, +1.97 and
++3.12 mV against -3.0, -7.8 and -5.7 mV. The switches now open with both
+polarities together (before, the two polarities of a phase line were 4.3
+to 4.7 ns apart at the sign-off corners, section 6.1), so their charge
+injection reaches the integrating capacitors in another balance: the offset is set largely by
+the switches' timing. Its row (at most 4 mV) is not built yet and is
+listed as open; at ``fast`` and on one sample the offset is over it. The
+CPU per simulated microsecond fell from 14.7 to 15.1 s to 10.7 to 11.2 s
+on ``thd10k`` with every core busy, for the same time points within 1%,
+while the ``active`` deck side by side costs 7% more with the new
+generator (section 6.3): the machine ran faster than in the afternoon.

@@ -30,13 +30,17 @@ macro is inverting (vout - vcm = -H(z) (vin - vcm)).
 ## 1. Results
 
 The figures below come from one whole `.ci/run` on a fresh clone with an
-empty HOME (commit e3dd155, 26 Dec 2026, 12:50 to 15:12 UTC, 142 min
-(8500 s) on 8 cores, exit 0). Four pair runs of the design notes shared
-the machine for its last 48 min, beside its two last wake runs. 167 tests
-passed, the array signed off with SIGNOFF PASS, and the macro signed off
-with SIGNOFF PASS, with all 34 spec items and all 3 planted faults passed.
-The lock comparison was not applicable, because the clone had no locked
-originals beside it. The run is over CI's limit of 120 min (section 4).
+empty HOME (commit 6f0b98d, 26 Dec 2026, 19:37 to 21:27 UTC, 109.5 min
+(6571 s) on 8 cores, exit 0). Seven short block runs at nice 10 (KHULP
+Design Notes, section 6.5) shared the machine in its first 40 min. 167
+tests passed, the array signed off with SIGNOFF PASS, and the macro signed
+off with SIGNOFF PASS, with all 35 spec items and all 3 planted faults
+passed. The lock comparison was not applicable, because the clone had no
+locked originals beside it. The run is inside CI's limit of 120 min but
+over the 90 min that a submission may take (section 4). After it, commit
+02b4c40 changed the vcm_z and buffer_kick benches so that their operating
+points need no fallback; run alone at every corner, their figures moved by
+0.3 ns and 0.2 dB at most (KHULP Design Notes, section 6.5).
 The capacitor array is simulated from its extracted layout in every filter
 bench; every other block is a schematic with estimated wire loads. Every
 tone figure reads vout at the ADC's hold instant, 2 ns before the bottom
@@ -49,19 +53,19 @@ figures with their curves.
 
 | Figure | tt | slow | fast | Limit | Bench |
 |---|---|---|---|---|---|
-| Gain, 2 Vpp 10 kHz (dB) | -0.992 | -0.998 | -0.992 | -1.6 to -0.4 | thd10k |
-| THD, 2 Vpp 10 kHz through 1 kohm, vout at the hold (dBc) | -74.1 | -67.3 | -80.6 | at most -60 (stretch -70) | thd10k |
-| THD, the same, held ADC samples (dBc) | -72.4 | -66.8 | -78.4 | | thd10k |
-| LDI response against transistors, 10 kHz (dB) | 0.003 | 0.003 | 0.004 | at most 0.3 | thd10k |
-| Output offset, vout - (2 vcm - vin) (mV) | -3.27 | -1.59 | -3.69 | | thd10k |
-| Gain, 2 Vpp 20 kHz (dB) | -1.189 | -1.191 | -1.193 | -1.6 to -0.4 | tone20k |
-| Gain, 20 kHz, 3 mismatch samples at tt (dB) | -1.208 to -1.185 | | | -1.6 to -0.4 | tone20k |
-| LDI response against transistors, 20 kHz (dB) | 0.012 | 0.015 | 0.017 | at most 0.3 | tone20k |
-| Attenuation at 120 kHz (dB) | 52.81 | 52.80 | 52.96 | at least 40 | tone120k |
-| LDI response against transistors, 120 kHz (dB) | 0.009 | 0.002 | 0.158 | at most 0.3 | tone120k |
-| 120 kHz ripple on vcm (mV) | 0.006 | 0.002 | 0.009 | | tone120k |
+| Gain, 2 Vpp 10 kHz (dB) | -0.992 | -0.998 | -0.991 | -1.6 to -0.4 | thd10k |
+| THD, 2 Vpp 10 kHz through 1 kohm, vout at the hold (dBc) | -76.9 | -67.5 | -77.4 | at most -60 (stretch -70) | thd10k |
+| THD, the same, held ADC samples (dBc) | -74.9 | -67.1 | -76.5 | | thd10k |
+| LDI response against transistors, 10 kHz (dB) | 0.004 | 0.003 | 0.005 | at most 0.3 | thd10k |
+| Output offset, vout - (2 vcm - vin) (mV) | 2.66 | 1.28 | 5.79 | | thd10k |
+| Gain, 2 Vpp 20 kHz (dB) | -1.188 | -1.190 | -1.193 | -1.6 to -0.4 | tone20k |
+| Gain, 20 kHz, 3 mismatch samples at tt (dB) | -1.200 to -1.169 | | | -1.6 to -0.4 | tone20k |
+| LDI response against transistors, 20 kHz (dB) | 0.011 | 0.014 | 0.016 | at most 0.3 | tone20k |
+| Attenuation at 120 kHz (dB) | 52.80 | 52.80 | 52.97 | at least 40 | tone120k |
+| LDI response against transistors, 120 kHz (dB) | 0.000 | 0.001 | 0.169 | at most 0.3 | tone120k |
+| 120 kHz ripple on vcm (mV) | 0.004 | 0.003 | 0.014 | | tone120k |
 | Ready after power-down release (us) | 200.6 | 200.6 | 200.6 | at most 250 | wake |
-| Ready after 1% settling (us) | 53.0 | 53.0 | 53.0 | at least 0 | wake |
+| Ready after 1% settling (us) | 53.0 | 53.0 | 52.0 | at least 0 | wake |
 | Active current (mA) | 0.416 | | | at most 0.7 | active |
 | Power-down current (uA) | | | 0.060 | at most 1 | pd |
 | Dynamic range, estimate (dB) | 74.49 | 75.66 | 73.58 | at least 72 | noise |
@@ -76,11 +80,12 @@ figures with their curves.
 | Bias and vcm start-up to 1% (us) | 4.39 | 5.23 | 3.61 | at most 20 | startup |
 | vcm output impedance, 10 to 200 kHz (ohm) | 43.6 | 39.7 | 46.9 | at most 100 (own row) | vcm_z |
 | vcm recovery after a kick (ns) | 70.4 | 61.5 | 75.8 | at most 200 (own row) | vcm_z |
-| Phase non-overlap (ns) | 18.3 | 19.5 | 17.0 | at least 10 (own row) | phases |
-| Early lead (ns) | 7.2 | 7.0 | 7.1 | at least 3 (own row) | phases |
+| Phase non-overlap, switch levels at 30 and 70% of vdda (ns) | 18.85 | 16.35 | 21.53 | at least 10 (own row) | phases |
+| Early lead, both polarities (ns) | 6.18 | 6.10 | 6.29 | at least 3 (own row) | phases |
+| Polarity skew of the phase lines (ns) | 0.97 | 0.54 | 1.27 | at most 2 (own row) | phases |
 | Model gain, 20 kHz (dB) | -1.180 | -1.181 | -1.182 | | tone20k, model |
-| Model against transistors, 20 kHz (dB) | 0.009 | 0.011 | 0.011 | at most 0.3 | tone20k, model |
-| Model against transistors, 3 mismatch samples (dB) | 0.005 to 0.029 | | | at most 0.3 | tone20k, model |
+| Model against transistors, 20 kHz (dB) | 0.008 | 0.009 | 0.010 | at most 0.3 | tone20k, model |
+| Model against transistors, 3 mismatch samples (dB) | 0.009 to 0.020 | | | at most 0.3 | tone20k, model |
 | Sequencer testbench failures, Icarus / Verilator | 0 / 0 | | | 0 | seq |
 | Unknown outputs after reset, Icarus | 0 | | | 0 | seq |
 | Routing violations / setup / hold slack (ns), slow and fast, 5% derate | 0 / 98.69 / 0.136 | | | 0 / at least 0 / at least 0 | flow |
@@ -156,76 +161,81 @@ configuration in `signoff/`.
 The whole-filter benches dominate the run. Every deck prints its CPU time
 and time points after each analysis (ngspice `rusage`), and
 `make cost RUN=build/signoff/khulp` gathers them. The table below is that
-of the CI run of section 1 (commit e3dd155, 26 Dec 2026), with the
+of the CI run of section 1 (commit 6f0b98d, 26 Dec 2026), with the
 simulator at reltol 1e-4 and gear integration and one thread a run.
 
 | Bench | Point | ngspice runs | CPU min | Accepted | Rejected | Wall min |
 |---|---|---|---|---|---|---|
-| thd10k | slow | 1 | 92.5 | 449184 | 172181 | 92.6 |
-| thd10k | fast | 1 | 91.0 | 445125 | 165501 | 91.1 |
-| thd10k | tt | 1 | 90.2 | 450379 | 166340 | 90.3 |
-| wake | tt | 1 | 58.9 | 297507 | 111684 | 106.3 |
-| wake | slow | 1 | 54.5 | 297192 | 114123 | 141.2 |
-| wake | fast | 1 | 52.5 | 293290 | 109430 | 141.3 |
-| tone20k | tt_sample_3 | 2 | 48.1 | 233320 | 87629 | 48.2 |
-| tone20k | tt | 2 | 46.5 | 233261 | 86223 | 46.6 |
-| tone120k | slow | 1 | 45.8 | 207909 | 81342 | 91.1 |
-| tone20k | slow | 2 | 45.3 | 233337 | 89639 | 45.4 |
-| tone20k | tt_sample_2 | 2 | 44.4 | 233315 | 83200 | 44.5 |
-| tone20k | tt_sample_1 | 2 | 43.6 | 233436 | 85656 | 43.7 |
-| tone20k | fast | 2 | 43.5 | 230440 | 85610 | 43.6 |
-| tone120k | fast | 1 | 42.5 | 206226 | 77466 | 88.7 |
-| tone120k | tt | 1 | 42.1 | 209054 | 79197 | 86.6 |
-| active | tt | 1 | 5.3 | 27329 | 9553 | 96.4 |
-| pd | fast | 1 | 3.1 | 18206 | 5603 | 94.2 |
-| phases | tt | 1 | 1.6 | 33864 | 6059 | 95.6 |
-| phases | fast | 1 | 1.6 | 33711 | 5809 | 96.2 |
-| phases | slow | 1 | 1.5 | 33680 | 5852 | 95.7 |
-| ota_settle | slow | 1 | 0.6 | 21523 | 124 | 0.6 |
-| ota_settle | tt | 1 | 0.6 | 21536 | 104 | 0.6 |
-| buffer_kick | fast | 1 | 0.5 | 44974 | 10095 | 0.6 |
-| ota_settle | fast | 1 | 0.5 | 21547 | 107 | 0.5 |
-| buffer_kick | tt | 1 | 0.5 | 44552 | 9934 | 0.5 |
-| buffer_kick | slow | 1 | 0.4 | 43359 | 9931 | 0.5 |
-| startup | slow | 1 | 0.2 | 8142 | 92 | 0.2 |
+| thd10k | fast | 1 | 68.4 | 443976 | 162516 | 68.5 |
+| thd10k | slow | 1 | 67.5 | 448212 | 173119 | 67.6 |
+| thd10k | tt | 1 | 65.7 | 448206 | 160486 | 65.8 |
+| wake | slow | 1 | 43.0 | 294776 | 111716 | 108.0 |
+| wake | fast | 1 | 42.3 | 291060 | 104679 | 109.1 |
+| wake | tt | 1 | 39.9 | 294373 | 102660 | 79.4 |
+| tone20k | tt_sample_1 | 2 | 38.4 | 231316 | 83145 | 38.5 |
+| tone20k | slow | 2 | 38.3 | 231985 | 88773 | 38.4 |
+| tone20k | tt_sample_2 | 2 | 38.2 | 232367 | 83709 | 38.3 |
+| tone20k | fast | 2 | 37.7 | 229427 | 83326 | 37.8 |
+| tone20k | tt | 2 | 37.1 | 231553 | 81914 | 37.2 |
+| tone120k | slow | 1 | 29.6 | 207779 | 80346 | 68.8 |
+| tone20k | tt_sample_3 | 2 | 29.0 | 231928 | 83875 | 29.1 |
+| tone120k | fast | 1 | 28.3 | 205624 | 75963 | 67.6 |
+| tone120k | tt | 1 | 26.3 | 207771 | 73911 | 65.0 |
+| active | tt | 1 | 4.0 | 27132 | 8963 | 71.6 |
+| pd | fast | 1 | 2.8 | 18102 | 5480 | 69.9 |
+| phases | slow | 1 | 1.3 | 34203 | 6147 | 71.4 |
+| phases | fast | 1 | 1.2 | 34353 | 6094 | 71.6 |
+| phases | tt | 1 | 1.1 | 34396 | 5923 | 71.1 |
+| buffer_kick | fast | 1 | 0.4 | 44974 | 10095 | 0.4 |
+| ota_settle | tt | 1 | 0.4 | 21536 | 104 | 0.4 |
+| ota_settle | fast | 1 | 0.4 | 21547 | 107 | 0.4 |
+| buffer_kick | slow | 1 | 0.4 | 43359 | 9931 | 0.4 |
+| buffer_kick | tt | 1 | 0.4 | 44552 | 9934 | 0.4 |
+| ota_settle | slow | 1 | 0.4 | 21523 | 124 | 0.4 |
+| startup | slow | 1 | 0.1 | 8142 | 92 | 0.1 |
+| vcm_z | fast | 1 | 0.1 | 12297 | 564 | 0.1 |
+| vcm_z | tt | 1 | 0.1 | 12100 | 529 | 0.1 |
 | startup | tt | 1 | 0.1 | 8126 | 78 | 0.1 |
 | startup | fast | 1 | 0.1 | 8110 | 67 | 0.1 |
-| vcm_z | fast | 1 | 0.1 | 12297 | 564 | 0.1 |
-| vcm_z | slow | 1 | 0.1 | 12064 | 532 | 0.1 |
 | faults/ota_cascode_gate_vbn/run |  | 3 | 0.1 | 0 | 0 | 0.1 |
-| vcm_z | tt | 1 | 0.1 | 12100 | 529 | 0.1 |
-| ota_loop | tt_temp_-40 | 1 | 0.0 | 0 | 0 | 0.1 |
-| ota_loop | tt | 1 | 0.0 | 0 | 0 | 0.1 |
-| ota_loop | slow_temp_-40 | 1 | 0.0 | 0 | 0 | 0.1 |
+| vcm_z | slow | 1 | 0.1 | 12064 | 532 | 0.1 |
 | ota_loop | slow | 1 | 0.0 | 0 | 0 | 0.0 |
+| ota_loop | slow_temp_-40 | 1 | 0.0 | 0 | 0 | 0.0 |
+| ota_loop | tt_temp_-40 | 1 | 0.0 | 0 | 0 | 0.0 |
 | ota_loop | fast | 1 | 0.0 | 0 | 0 | 0.0 |
-| ota_loop | tt_temp_85 | 1 | 0.0 | 0 | 0 | 0.0 |
-| ota_loop | fast_temp_85 | 1 | 0.0 | 0 | 0 | 0.0 |
-| ota_loop | slow_temp_85 | 1 | 0.0 | 0 | 0 | 0.0 |
 | ota_loop | fast_temp_-40 | 1 | 0.0 | 0 | 0 | 0.0 |
+| ota_loop | tt_temp_85 | 1 | 0.0 | 0 | 0 | 0.0 |
+| ota_loop | tt | 1 | 0.0 | 0 | 0 | 0.0 |
+| ota_loop | slow_temp_85 | 1 | 0.0 | 0 | 0 | 0.0 |
+| ota_loop | fast_temp_85 | 1 | 0.0 | 0 | 0 | 0.0 |
 | faults/buffer_miller_cap_small/run |  | 3 | 0.0 | 0 | 0 | 0.0 |
-| buffer_thd | tt_sample_2 | 1 | 0.0 | 0 | 0 | 0.0 |
 | buffer_thd | tt_sample_3 | 1 | 0.0 | 0 | 0 | 0.0 |
+| buffer_thd | tt_sample_2 | 1 | 0.0 | 0 | 0 | 0.0 |
 | buffer_thd | tt_sample_1 | 1 | 0.0 | 0 | 0 | 0.0 |
-| noise | fast | 3 | 0.0 | 0 | 0 | 0.1 |
-| noise | slow | 3 | 0.0 | 0 | 0 | 0.1 |
-| buffer_loop | tt | 1 | 0.0 | 0 | 0 | 0.0 |
-| noise | tt | 3 | 0.0 | 0 | 0 | 0.1 |
+| noise | fast | 3 | 0.0 | 0 | 0 | 0.0 |
 | buffer_loop | slow | 1 | 0.0 | 0 | 0 | 0.0 |
+| noise | slow | 3 | 0.0 | 0 | 0 | 0.0 |
 | buffer_loop | fast | 1 | 0.0 | 0 | 0 | 0.0 |
+| buffer_loop | tt | 1 | 0.0 | 0 | 0 | 0.0 |
+| noise | tt | 3 | 0.0 | 0 | 0 | 0.0 |
 
-total CPU 859.0 min in 68 ngspice runs at 52 points; wall 141.6 min from the first to the last file of build/signoff/khulp
+total CPU 643.5 min in 68 ngspice runs at 52 points; wall 109.4 min from the first to the last file of build/signoff/khulp
 
-The decks hold 3864 us of whole-filter transient, against 5472 us before
-the pre-roll and the shorter windows (KHULP Design Notes, section 5). This
-machine ran them at 13 to 15 s of CPU a microsecond with every core busy
-(thd10k 90 to 93 min for 367 us), about twice the 6.8 s on which the
-450 CPU-minute budget rests. signoff starts the benches in the order in
-which the rows name them, so one tone20k run, one tone120k run and the
-wake run at slow followed each other on one core (634 us), and the run
-took 142 min, over CI's limit of 120 min. Cheaper solver settings stall the whole-filter decks
-at slow (KHULP Design Notes, sections 5.8 and 5.10). The run is listed as
-open in `signoff/pending` against the 60 min budget.
+The decks hold 3864 us of whole-filter transient. This run took 10.7 to
+11.2 s of CPU a microsecond on thd10k with every core busy, where the same
+machine took 14.7 to 15.1 s in the run of the afternoon (commit e3dd155,
+142 min, 859 CPU-minutes, same decks and time points within 1%): the
+machine's speed, not the circuit, made most of the difference. The new
+phase generator keeps the time points of the old one and costs about 7%
+more CPU for its 14 more devices (KHULP Design Notes, section 6.3).
+signoff starts the benches in the order in which the rows name them, so
+the wake runs at slow and fast started only when a tone20k run and then a
+tone120k run had ended on their cores, 65 min into the run, and ended at
+108 and 109 min, while the total CPU over 8 cores is 80 min. The cheaper setting xtrtol 21
+still stalls a whole-filter deck with the new generator (tone120k at tt),
+so the settings stay (KHULP Design Notes, section 6.3). The run is listed
+as open in `signoff/pending` against the 60 min budget, and it is over the
+90 min that a submission may take.
 
 ## 5. Layout of the repository
 
