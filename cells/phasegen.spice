@@ -9,11 +9,11 @@
 * is slow in the direction that ends a phase and fast in the other, and
 * every node swings rail to rail with no capacitor and no current source.
 * Early lines: one stage after the start gates. Main lines: two stages,
-* the lead inverter slow on the fall only. The other phase starts from the
+* the early-lead inverter slow on the fall only. The other phase starts from the
 * main line sensed at its load through two slow inverters, and the
 * complement rail through one fast inverter more.
 * phases bench, signoff sim runs of 26 Dec (macro wire loads, switch levels
-* at 30 and 70% of vdda): non-overlap 13.2 ns at ff, 3.6 V, -40 C and
+* at 20 and 80% of vdda): non-overlap 13.2 ns at ff, 3.6 V, -40 C and
 * 26.3 ns at ss, 3.0 V, 85 C; early lead of both polarities 4.0 ns or more;
 * the two polarities of a line within 1.6 ns of each other.
 
@@ -49,11 +49,11 @@ xp1eb  p1eb  g1    vdda  vdda  sg13_hv_pmos w=0.4u  l=1.5u  ng=1  $ 2.7x nmos
 
 * early lead: slow only toward the end of the phase
 xn1l   a1b   p1e   vss   vss   sg13_hv_nmos w=0.3u  l=0.45u ng=1  $ fast: p1 starts right after p1e
-xp1l   a1b   p1e   vdda  vdda  sg13_hv_pmos w=0.3u  l=6u    ng=1  $ slow rise sets the lead of p1, 4.9 ns at ff cold
-xn1lb  a1    p1eb  vss   vss   sg13_hv_nmos w=0.3u  l=12u   ng=1  $ slow fall sets the lead of p1b, 2x l of xp1l for the stronger nmos
+xp1l   a1b   p1e   vdda  vdda  sg13_hv_pmos w=0.3u  l=6u    ng=1  $ slow rise sets the early lead of p1, 4.5 ns at ff, 3.6 V, -40 C
+xn1lb  a1    p1eb  vss   vss   sg13_hv_nmos w=0.3u  l=12u   ng=1  $ slow fall sets the early lead of p1b, 2x l of xp1l for the stronger nmos
 xp1lb  a1    p1eb  vdda  vdda  sg13_hv_pmos w=0.6u  l=0.4u  ng=1  $ fast: p1b starts right after p1eb
 
-* main lines, both from the lead stage, same drive
+* main lines, both from the early-lead stage, same drive
 xn1o   p1    a1b   vss   vss   sg13_hv_nmos w=0.3u  l=1.5u  ng=1  $ 2.5 ns edge into seven tgate nmos gates and wire
 xp1o   p1    a1b   vdda  vdda  sg13_hv_pmos w=0.6u  l=1u    ng=1  $ 3x nmos for symmetric edges
 xn1ob  p1b   a1    vss   vss   sg13_hv_nmos w=0.3u  l=1.5u  ng=1  $ as xn1o, so p1b switches with p1

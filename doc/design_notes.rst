@@ -669,10 +669,12 @@ half the supply, with twelve switches on each main line and 20 fF of wire.
 The bench now carries the macro's loads (seven transmission gates on each
 main line and three on each early line, 40 and 30 fF of wire), starts from
 ramped supplies with ``uic`` as the filter decks do, and reads both
-polarities. A line counts as off below 30% of vdda (nmos gates) or above
-70% (pmos gates): a switch that passes the bottom of the signal range,
+polarities. A line counts as off below 20% of vdda (nmos gates) or above
+80% (pmos gates): a switch that passes the bottom of the signal range,
 vcm - 1 V, turns on with its gate a threshold above that, which is above
-30% of vdda at every supply. The non-overlap runs from the last line of
+30% of vdda at every supply, so 20% keeps a margin below every switch's
+threshold (and 80% above, for the pmos halves at the top of the range).
+The non-overlap runs from the last line of
 one phase off to the first line of the other on; the early lead is read on
 each polarity at 30, 50 and 70% of vdda; ``polarity_skew_ns`` is the
 largest time between the two polarities of one line at mid-supply, read
@@ -732,7 +734,7 @@ ff, passives wcs                 21.72        6.77        1.38
 ss, 3.6 V, -40 C, vcore 1.08 V   13.81        4.97        0.40
 ================================ ============ ========== ======== ======
 
-The lead is the smaller of the two polarities (nmos lines 7.00, 6.45 and
+The early lead is the smaller of the two polarities (nmos lines 7.00, 6.45 and
 7.31 ns at tt, slow and fast). No run printed ngspice's transient fallback.
 p1 starts about 31 ns after the clock's rising edge at ``tt``, as before,
 and up to about 49 ns at ss, 3.0 V and 85 C in a scratch bench of the

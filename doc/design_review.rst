@@ -245,9 +245,9 @@ following table.
      - medium
      - A dual-rail phase generator from the level shifter's complementary
        outputs: p1e and p1eb, and p1 and p1b, each from one stage. The
-       ``phases`` bench carries the macro's loads, reads the lead on both
+       ``phases`` bench carries the macro's loads, reads the early lead on both
        polarities at 30, 50 and 70% of vdda and the skew between them (own
-       row ``phase_polarity_skew``), and counts a line off at 30 or 70%.
+       row ``phase_polarity_skew``), and counts a line off at 20 or 80%.
      - ``phases`` at every corner and ``make crossings`` (KHULP Design
        Notes, sections 6.1 and 6.2): the first generator led by 2.57 to
        2.94 ns on the pmos lines at the corners and 1.80 ns at ff, 3.6 V,

@@ -80,7 +80,7 @@ figures with their curves.
 | Bias and vcm start-up to 1% (us) | 4.39 | 5.23 | 3.61 | at most 20 | startup |
 | vcm output impedance, 10 to 200 kHz (ohm) | 43.6 | 39.7 | 46.9 | at most 100 (own row) | vcm_z |
 | vcm recovery after a kick (ns) | 70.4 | 61.5 | 75.8 | at most 200 (own row) | vcm_z |
-| Phase non-overlap, switch levels at 30 and 70% of vdda (ns) | 18.85 | 16.35 | 21.53 | at least 10 (own row) | phases |
+| Phase non-overlap, switch levels at 20 and 80% of vdda (ns) | 18.85 | 16.35 | 21.53 | at least 10 (own row) | phases |
 | Early lead, both polarities (ns) | 6.18 | 6.10 | 6.29 | at least 3 (own row) | phases |
 | Polarity skew of the phase lines (ns) | 0.97 | 0.54 | 1.27 | at most 2 (own row) | phases |
 | Model gain, 20 kHz (dB) | -1.180 | -1.181 | -1.182 | | tone20k, model |
