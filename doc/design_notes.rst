@@ -837,3 +837,29 @@ CPU per simulated microsecond fell from 14.7 to 15.1 s to 10.7 to 11.2 s
 on ``thd10k`` with every core busy, for the same time points within 1%,
 while the ``active`` deck side by side costs 7% more with the new
 generator (section 6.3): the machine ran faster than in the afternoon.
+
+6.7 Where the offset arises
+---------------------------
+DC-input runs (vin at vdd/2, 120 us, the ``active`` deck's netlist at the
+commit of section 6.6, one thread each, 26 Dec), in scratch copies with
+one group of the ladder's switches replaced by ideal switches (1 kohm, no
+charge), read vout - (2 vcm - vin) at the ADC's hold over 100 to 120 us:
+
+============================================ ========= =====
+Ladder switches                              vout (mV) v3
+============================================ ========= =====
+as built, ``tt``                             +2.66     +2.98
+the six on the early lines ideal, ``tt``     +0.24     +0.56
+the fourteen on the main lines ideal, ``tt`` +2.82     +3.14
+all ideal, ``tt``                            +0.22     +0.54
+as built, ``slow``                           +1.14     +1.41
+as built, ``fast``                           +5.77     +6.22
+============================================ ========= =====
+
+(v3 against the same ideal, 2 vcm - vin.) The runs as built agree with
+the tone decks' offsets (+2.66, +1.28 and +5.79 mV). Almost all of the
+offset is the charge that the six switches on the early lines (the
+virtual-ground and vcm side, which open first) put on the integrating
+capacitors; the main lines' switches add -0.16 mV and the OTAs, the
+buffer and vcm about +0.2 mV. The offset row and its fix (charge-balanced
+early switches) are not done yet.
