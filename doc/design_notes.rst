@@ -856,7 +856,8 @@ as built, ``slow``                           +1.14     +1.41
 as built, ``fast``                           +5.77     +6.22
 ============================================ ========= =====
 
-(v3 against the same ideal, 2 vcm - vin.) The runs as built agree with
+(v3 against the same ideal, 2 vcm - vin.) The runs as built agree within
+0.15 mV with
 the tone decks' offsets (+2.66, +1.28 and +5.79 mV). Almost all of the
 offset is the charge that the six switches on the early lines (the
 virtual-ground and vcm side, which open first) put on the integrating
