@@ -31,8 +31,10 @@ macro is inverting (vout - vcm = -H(z) (vin - vcm)).
 
 The figures below come from one whole `.ci/run` on a fresh clone with an
 empty HOME (commit 6f0b98d, 26 Dec 2026, 19:37 to 21:27 UTC, 109.5 min
-(6571 s) on 8 cores, exit 0). Seven short block runs at nice 10 (KHULP
-Design Notes, section 6.5) shared the machine in its first 40 min. 167
+(6571 s) on 8 cores, exit 0). The last phases run of `make crossings`
+shared the machine for its first 4 min, and twelve block runs of 1 to 5 min
+at nice 10, up to four at once (KHULP Design Notes, section 6.5), from its
+15th to its 37th minute. 167
 tests passed, the array signed off with SIGNOFF PASS, and the macro signed
 off with SIGNOFF PASS, with all 35 spec items and all 3 planted faults
 passed. The lock comparison was not applicable, because the clone had no
