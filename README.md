@@ -41,7 +41,7 @@ passed. The lock comparison was not applicable, because the clone had no
 locked originals beside it. The run is inside CI's limit of 120 min but
 over the 90 min that a submission may take (section 4). After it, commit
 02b4c40 changed the vcm_z and buffer_kick benches so that their operating
-points need no fallback; run alone at every corner, their figures moved by
+points need no fallback; run at every corner with signoff sim, their figures moved by
 0.3 ns and 0.2 dB at most (KHULP Design Notes, section 6.5).
 The capacitor array is simulated from its extracted layout in every filter
 bench; every other block is a schematic with estimated wire loads. Every
