@@ -361,7 +361,8 @@ The following have not been verified:
 * the 10 kHz window at fast, whose THD moved by 0.26 dB against windows
   60 us later, and the 10 kHz deck's convergence pair at tt, whose THD
   moved by 0.29 dB at a tolerance three times tighter (KHULP Design Notes,
-  sections 5.5 and 5.6); both were first attempts.
+  sections 5.5 and 5.6); both were first attempts, run on the first phase
+  generator and not repeated on the new one.
 * the output offset over the mismatch samples: it is printed but has no
   row yet.
 * the sequencer's timing comes from the OpenROAD flow on sg13g2_stdcell
