@@ -36,26 +36,24 @@ xpg    gclk_h gclk_hb  p1 p1b p2 p2b p1e p1eb p2e p2eb  vdda_pg 0  phasegen
 * ----------------------------------------------------------------------------
 * Phase line loads, as in the macro
 * ----------------------------------------------------------------------------
-* seven tgates on each main line and three on each early line (cells/tgate:
-* nmos 1/0.45 um, pmos 2.5/0.4 um), one fingered device for each group, with
-* the channel at mid-supply; the macro's estimated wire loads
+* seven tgates on each main line (cells/tgate: nmos 1/0.45 um, pmos 2.5/0.4
+* um) and three nmos switches of 1/0.45 um on each early nmos line, one
+* fingered device for each group, with the channel at mid-supply; the
+* macro's estimated wire loads. The early pmos lines drive no switch: they
+* stay inside the phase generator, where they time the main pmos lines.
 vmid   mid    0  pwl(0 0 0.2u {vdd/2})
 xl1    mid p1    mid 0     sg13_hv_nmos w=7u    l=0.45u ng=7
 xl1b   mid p1b   mid vdda  sg13_hv_pmos w=17.5u l=0.4u  ng=7
 xl2    mid p2    mid 0     sg13_hv_nmos w=7u    l=0.45u ng=7
 xl2b   mid p2b   mid vdda  sg13_hv_pmos w=17.5u l=0.4u  ng=7
 xl1e   mid p1e   mid 0     sg13_hv_nmos w=3u    l=0.45u ng=3
-xl1eb  mid p1eb  mid vdda  sg13_hv_pmos w=7.5u  l=0.4u  ng=3
 xl2e   mid p2e   mid 0     sg13_hv_nmos w=3u    l=0.45u ng=3
-xl2eb  mid p2eb  mid vdda  sg13_hv_pmos w=7.5u  l=0.4u  ng=3
 xw1    p1    0  cparasitic c=40f
 xw1b   p1b   0  cparasitic c=40f
 xw2    p2    0  cparasitic c=40f
 xw2b   p2b   0  cparasitic c=40f
 xw1e   p1e   0  cparasitic c=30f
-xw1eb  p1eb  0  cparasitic c=30f
 xw2e   p2e   0  cparasitic c=30f
-xw2eb  p2eb  0  cparasitic c=30f
 
 .save v(p1) v(p1b) v(p2) v(p2b) v(p1e) v(p1eb) v(p2e) v(p2eb) v(rst_h) v(gclk_h) v(vdda) i(vpg)
 

@@ -30,7 +30,7 @@ xdecap   vcm  vss  cap_cmim w=57.5u l=57.5u    $ 5 pF, vcm loop margin and kick 
 * ----------------------------------------------------------------------------
 * Filter
 * ----------------------------------------------------------------------------
-xladder  vin v3 vcm p1 p1b p2 p2b p1e p1eb p2e p2eb rst rstb
+xladder  vin v3 vcm p1 p1b p2 p2b p1e p2e rst rstb
 +        ib1 ib2 ib3 vdda vss ladder
 
 * ----------------------------------------------------------------------------
@@ -41,9 +41,7 @@ xwp1b    p1b  vss cparasitic c=40f
 xwp2     p2   vss cparasitic c=40f
 xwp2b    p2b  vss cparasitic c=40f
 xwp1e    p1e  vss cparasitic c=30f
-xwp1eb   p1eb vss cparasitic c=30f
 xwp2e    p2e  vss cparasitic c=30f
-xwp2eb   p2eb vss cparasitic c=30f
 xwrst    rst  vss cparasitic c=30f
 xwrstb   rstb vss cparasitic c=30f
 xwvcm    vcm  vss cparasitic c=80f    $ analog ground reaches every switch

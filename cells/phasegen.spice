@@ -12,10 +12,12 @@
 * the early-lead inverter slow on the fall only. The other phase starts from the
 * main line sensed at its load through two slow inverters, and the
 * complement rail through one fast inverter more.
-* phases bench, signoff sim runs of 26 Dec (macro wire loads, switch levels
-* at 20 and 80% of vdda): non-overlap 13.2 ns at ff, 3.6 V, -40 C and
-* 26.3 ns at ss, 3.0 V, 85 C; early lead of both polarities 4.0 ns or more;
-* the two polarities of a line within 1.6 ns of each other.
+* The early pmos lines drive no switch (the ladder's early switches are
+* single nmos devices); they only start the main pmos lines.
+* phases bench, signoff sim runs of 27 Dec (macro wire loads, switch levels
+* at 20 and 80% of vdda): non-overlap 12.9 ns at ff, 3.6 V, -40 C and
+* 26.5 ns at ss, 3.0 V, 85 C; early lead of both polarities 4.3 ns or more;
+* the two polarities of a line within 1.3 ns of each other.
 
 * true-rail start gate: y = not (a or b)
 .subckt pg_nor a b y vdda vss
@@ -42,15 +44,15 @@ xg1    ckb   q2    g1    vdda vss pg_nor                         $ g1 high: phas
 xg1b   ck    q2b   g1b   vdda vss pg_nand                        $ g1b low: phase 1 on
 
 * early lines
-xn1e   p1e   g1b   vss   vss   sg13_hv_nmos w=0.3u  l=4u    ng=1  $ 2.5 ns edge into three tgate nmos gates and wire
+xn1e   p1e   g1b   vss   vss   sg13_hv_nmos w=0.3u  l=4u    ng=1  $ 2.5 ns edge into three nmos switch gates and wire
 xp1e   p1e   g1b   vdda  vdda  sg13_hv_pmos w=0.6u  l=2u    ng=1  $ 4x nmos for symmetric edges
-xn1eb  p1eb  g1    vss   vss   sg13_hv_nmos w=0.3u  l=3u    ng=1  $ three tgate pmos gates, edge matched to p1e
-xp1eb  p1eb  g1    vdda  vdda  sg13_hv_pmos w=0.4u  l=1.5u  ng=1  $ 2.7x nmos
+xn1eb  p1eb  g1    vss   vss   sg13_hv_nmos w=0.3u  l=6u    ng=1  $ only the a1 inverter and local wire, edge matched to p1e
+xp1eb  p1eb  g1    vdda  vdda  sg13_hv_pmos w=0.4u  l=4u    ng=1  $ edge matched to p1e
 
 * early lead: slow only toward the end of the phase
 xn1l   a1b   p1e   vss   vss   sg13_hv_nmos w=0.3u  l=0.45u ng=1  $ fast: p1 starts right after p1e
 xp1l   a1b   p1e   vdda  vdda  sg13_hv_pmos w=0.3u  l=6u    ng=1  $ slow rise sets the early lead of p1, 4.5 ns at ff, 3.6 V, -40 C
-xn1lb  a1    p1eb  vss   vss   sg13_hv_nmos w=0.3u  l=12u   ng=1  $ slow fall sets the early lead of p1b, 2x l of xp1l for the stronger nmos
+xn1lb  a1    p1eb  vss   vss   sg13_hv_nmos w=0.3u  l=13.5u ng=1  $ slow fall sets the early lead of p1b, p1b within 0.5 ns of p1
 xp1lb  a1    p1eb  vdda  vdda  sg13_hv_pmos w=0.6u  l=0.4u  ng=1  $ fast: p1b starts right after p1eb
 
 * main lines, both from the early-lead stage, same drive
@@ -76,12 +78,12 @@ xg2b   ckb   q1b   g2b   vdda vss pg_nand                        $ as phase 1
 
 xn2e   p2e   g2b   vss   vss   sg13_hv_nmos w=0.3u  l=4u    ng=1  $ as phase 1
 xp2e   p2e   g2b   vdda  vdda  sg13_hv_pmos w=0.6u  l=2u    ng=1  $ as phase 1
-xn2eb  p2eb  g2    vss   vss   sg13_hv_nmos w=0.3u  l=3u    ng=1  $ as phase 1
-xp2eb  p2eb  g2    vdda  vdda  sg13_hv_pmos w=0.4u  l=1.5u  ng=1  $ as phase 1
+xn2eb  p2eb  g2    vss   vss   sg13_hv_nmos w=0.3u  l=6u    ng=1  $ as phase 1
+xp2eb  p2eb  g2    vdda  vdda  sg13_hv_pmos w=0.4u  l=4u    ng=1  $ as phase 1
 
 xn2l   a2b   p2e   vss   vss   sg13_hv_nmos w=0.3u  l=0.45u ng=1  $ as phase 1
 xp2l   a2b   p2e   vdda  vdda  sg13_hv_pmos w=0.3u  l=6u    ng=1  $ as phase 1
-xn2lb  a2    p2eb  vss   vss   sg13_hv_nmos w=0.3u  l=12u   ng=1  $ as phase 1
+xn2lb  a2    p2eb  vss   vss   sg13_hv_nmos w=0.3u  l=13.5u ng=1  $ as phase 1
 xp2lb  a2    p2eb  vdda  vdda  sg13_hv_pmos w=0.6u  l=0.4u  ng=1  $ as phase 1
 
 xn2o   p2    a2b   vss   vss   sg13_hv_nmos w=0.3u  l=1.5u  ng=1  $ as phase 1

@@ -862,5 +862,108 @@ the tone decks' offsets (+2.66, +1.28 and +5.79 mV). Almost all of the
 offset is the charge that the six switches on the early lines (the
 virtual-ground and vcm side, which open first) put on the integrating
 capacitors; the main lines' switches add -0.16 mV and the OTAs, the
-buffer and vcm about +0.2 mV. The offset row and its fix (charge-balanced
-early switches) are not done yet.
+buffer and vcm about +0.2 mV. Section 6.8 gives the fix.
+
+6.8 The early switches as single nmos devices
+---------------------------------------------
+The six right-plate switches (virtual-ground and vcm side of each
+integrator, on the early lines) only ever join nodes at vcm. A scratch
+bench of one integrator (the macro's OTA with an ideal 10 uA bias, 6.4 pF
+with 1 Gohm across it, three 200 fF branches from vcm through 3 kohm, the
+two right-plate switches, the level shifter and phase generator from an
+ideal clock, 25 us, one thread, 27 Dec, not kept) read the drift of the
+integrator's output per clock period. Its switch part, the drift with the
+switches as drawn less the drift with ideal switches (1 kohm, no charge),
+times 6.4 pF:
+
+================================== ======== ======== ========
+Right-plate switch                 tt (fC)  slow     fast
+================================== ======== ======== ========
+tgate, nmos 1/0.45, pmos 2.5/0.4   +0.202   +0.104   +0.316
+tgate with pmos 1.5/0.4            +0.113   +0.059   +0.172
+tgate with pmos 1.0/0.4            +0.069   +0.037   +0.102
+nmos 1/0.45 alone                  -0.023   -0.008   -0.042
+nmos 2/0.45 alone                  -0.114   -0.052   -0.199
+================================== ======== ======== ========
+
+The charge falls in step with the pmos width: the pmos half sets most of
+it, and the nmos alone leaves about a tenth of the tgate's at every
+corner. At vcm the pmos half carried a fifth to two fifths of the
+tgate's current: the nmos alone reads 3.7 kohm from slow to fast (DC
+operating point, 10 mV across it) against 2.9 to 2.2 kohm for the tgate,
+and the right plates' time constant stays under 3 ns against a
+230 ns phase. The six switches are now one nmos each (1/0.45 um), and the
+ladder no longer takes p1eb and p2eb.
+
+The DC-input runs of section 6.7 with the nmos switches (first generator
+sizes on the early pmos lines, which no longer drive a switch; ngspice's
+thread count was left unset, about 1.06 cores each, with eleven runs on
+the machine at once; about 2,980 s of CPU each
+for 121,000 to 123,000 accepted points, against 971 s alone for the
+deck as built) read vout - (2 vcm - vin) at the hold over 100 to 120 us:
+
+============ ============= =========== ==============
+Corner       as built (mV) nmos (mV)   v3, nmos (mV)
+============ ============= =========== ==============
+tt           +2.66         -0.24       +0.08
+slow         +1.14         -0.23       +0.04
+fast         +5.77         +0.87       +1.29
+============ ============= =========== ==============
+
+vcm sits 1.75 to 1.84 mV below vdd/2, as before.
+
+The early pmos lines now drive only the inverter that starts p1b (or
+p2b) and its local wire, a third of their former load, so their drivers
+were made slower to keep both polarities together: xn1eb and xn2eb
+0.3/6 um (from 0.3/3), xp1eb and xp2eb 0.4/4 um (from 0.4/1.5), and the
+early-lead inverters' slow nmos 0.3/13.5 um (from 0.3/12). With the
+drivers as they were, the two polarities were 4.3 to 5.2 ns apart at the
+sign-off corners (row at most 2 ns). ``phases`` with the nmos lines'
+loads of three 1/0.45 um gates and 30 fF, ``signoff sim`` at every corner
+and crossing, 27 Dec, committed settings:
+
+================================ ============ ========== ========== ======== ======
+Corner                           Non-overlap  Lead nmos  Lead pmos  Skew     Idd
+                                 (ns)         (ns)       (ns)       (ns)     (uA)
+================================ ============ ========== ========== ======== ======
+tt                               19.06        6.99       6.65       0.26     4.66
+slow                             16.44        6.43       6.52       0.40     3.82
+fast                             21.79        7.32       6.89       0.52     5.87
+ss, 3.6 V, -40 C                 13.97        5.45       5.31       0.32     4.88
+ss, 3.0 V, 85 C                  26.50        10.33      9.77       1.28     4.09
+ff, 3.0 V, 85 C                  25.27        8.65       8.22       0.50     4.49
+ff, 3.6 V, -40 C                 12.95        4.51       4.33       0.44     5.27
+ss, passives bcs                 15.81        6.02       6.12       0.53     3.55
+ff, passives wcs                 22.00        7.87       7.24       0.74     6.19
+ss, 3.6 V, -40 C, vcore 1.08 V   13.97        5.45       5.32       0.33     4.89
+================================ ============ ========== ========== ======== ======
+
+No run printed ngspice's transient fallback. The other block benches do
+not hold the ladder or the phase generator, and the rest of the crossings
+table (section 6.4) was not run again.
+
+``tone20k`` with both changes (``signoff sim`` of 27 Dec, one thread a
+run, committed settings) reads the output offset at -0.15, -0.10 and
++0.92 mV at ``tt``, ``slow`` and ``fast`` (the CI run of section 6.6:
++2.66, +1.28 and +5.79 mV), and the 20 kHz gain at -1.188, -1.190 and
+-1.193 dB, within 0.001 dB of that run. The own row ``output_offset``
+(at most 4 mV) is met at every corner. Mismatch samples 1 and 2 read
++4.03 and -0.98 mV (sample 3 was stopped unfinished, to free the machine for
+the CI run), so ``output_offset_mismatch`` is missed on
+sample 1 by 0.03 mV (first attempt). Where it arises, from vout, v3 and
+vcm at the hold over the 100 samples from 70 us after the release
+(a scratch reading of the run's saved nodes, within 0.3 mV of the
+printed figure):
+
+============ ============ ================== ============ ============
+Run          offset (mV)  v3 - (2 vcm - vin)  vout - v3    vcm - vdd/2
+============ ============ ================== ============ ============
+tt           -0.44        -0.21              -0.22        -1.71
+sample 1     +3.78        +2.56              +1.21        -3.59
+sample 2     -1.26        -1.78              +0.53        -0.49
+============ ============ ================== ============ ============
+
+On sample 1 the ladder's own mismatch (its OTAs and switches, not
+separated) adds +2.8 mV and the output buffer's +1.4 mV against ``tt``.
+Both blocks would need smaller offsets to hold 4 mV over the samples
+with margin; that is not done.

@@ -276,11 +276,19 @@ following table.
      - No shunt in the filter configuration. Every filter deck starts from
        ramped supplies with ``uic``, and every block bench converges
        without one. The tone decks print the output offset against
-       2 vcm - vin and vcm against vdd/2.
+       2 vcm - vin and vcm against vdd/2. DC-input runs with one group of
+       switches ideal put the circuit's own offset on the early lines'
+       switches, which are now single nmos devices; own rows
+       ``output_offset`` (at most 4 mV at every corner) and
+       ``output_offset_mismatch`` (the same over the mismatch samples).
      - Every row at every corner in the CI run without the shunts, against
        the CI run of 24 Dec 20:10 UTC with them (KHULP Design Notes,
        section 5.1); ``offset_mv`` and ``vcm_mid_mv`` of ``thd10k`` and
-       ``tone20k``.
+       ``tone20k``. The offset's location and fix (KHULP Design Notes,
+       sections 6.7 and 6.8): -0.15, -0.10 and +0.92 mV at ``tt``,
+       ``slow`` and ``fast`` against +2.66, +1.28 and +5.79 mV before;
+       mismatch sample 1 reads +4.03 mV and the row over the samples is
+       listed open.
    * - 26
      - The decks' lengths came from start-up transients, not from the
        solver: the 10, 20 and 120 kHz decks waited 250 to 280 us after the
