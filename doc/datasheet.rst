@@ -39,7 +39,8 @@ Block         Function                                                   Current
 ============  =========================================================  ===========
 ota           folded cascode, PMOS input, one design for three           3 x 40 uA
               integrators
-tgate         transmission-gate switch
+tgate         transmission-gate switch; the six right-plate switches
+              are single nmos devices
 cap_array     96 integrating and 9 branch units, dummies                 
 phasegen      non-overlapping p1, p2 with early phases p1e, p2e          30 uA
 lvlshift      1.2 V to 3.3 V, no static current
@@ -130,8 +131,8 @@ sign-off: tt (3.3 V, 27 C), slow (ss devices, 3.0 V, -40 C, worst-case
 passives) and fast (ff devices, 3.6 V, 85 C, best-case passives). Transistor
 figures come from the filter with the capacitor array extracted from its
 layout and every other block as a schematic with estimated wire loads.
-Unless a row says otherwise they come from the CI run of 26 Dec 2026,
-19:37 UTC (commit 6f0b98d), and every tone figure reads vout at the ADC's hold
+Unless a row says otherwise they come from the CI run of 27 Dec 2026,
+01:24 UTC (commit ffa7413), and every tone figure reads vout at the ADC's hold
 instant. All figures are untrimmed.
 
 .. list-table::
@@ -146,7 +147,7 @@ instant. All figures are untrimmed.
    * - Gain, 2 Vpp 10 kHz (dB)
      - -0.992
      - -0.998
-     - -0.991
+     - -0.992
      - -1.6 to -0.4
      - transistors
    * - Gain, 2 Vpp 20 kHz (dB)
@@ -156,7 +157,7 @@ instant. All figures are untrimmed.
      - -1.6 to -0.4
      - transistors
    * - Gain, 20 kHz, 3 mismatch samples (dB)
-     - -1.200 to -1.169
+     - -1.200 to -1.170
      -
      -
      - -1.6 to -0.4
@@ -164,27 +165,27 @@ instant. All figures are untrimmed.
    * - Attenuation at 120 kHz (dB)
      - 52.80
      - 52.80
-     - 52.97
+     - 52.96
      - at least 40
      - transistors
    * - THD, 2 Vpp 10 kHz through 1 kohm, vout at the ADC's hold (dBc)
-     - -76.9
-     - -67.5
-     - -77.4
+     - -76.3
+     - -67.8
+     - -78.7
      - at most -60
      - transistors
    * - THD, the same, held samples of the bench ADC (dBc)
-     - -74.9
-     - -67.1
-     - -76.5
+     - -74.5
+     - -67.5
+     - -78.6
      -
      - transistors
    * - Output offset, vout - (2 vcm - vin), untrimmed (mV)
-     - 2.66
-     - 1.28
-     - 5.79
-     -
-     - transistors; 6.88, 1.97 and 3.12 on the 3 mismatch samples (tone20k)
+     - -0.15
+     - -0.10
+     - +0.92
+     - -4 to 4 (own row)
+     - transistors (tone20k); +4.03, -0.98 and +0.34 on the 3 mismatch samples, over the row on sample 1
    * - Model gain, 20 kHz (dB)
      - -1.180
      - -1.181
@@ -193,12 +194,12 @@ instant. All figures are untrimmed.
      - model at the extracted ratios and the corner's OTA gain (79.7 to 83.4 dB)
    * - Model against transistors, 20 kHz (dB)
      - 0.008
-     - 0.009
      - 0.010
+     - 0.011
      - at most 0.3
      - model and transistors
    * - Model against transistors, 3 mismatch samples (dB)
-     - 0.009 to 0.020
+     - 0.010 to 0.020
      -
      -
      - at most 0.3
@@ -210,21 +211,21 @@ instant. All figures are untrimmed.
      -
      - scipy LDI function at the extracted ratios
    * - Transistors against LDI response, 10 kHz (dB)
-     - 0.004
      - 0.003
-     - 0.005
+     - 0.002
+     - 0.004
      - at most 0.3
      - transistors and LDI function
    * - Transistors against LDI response, 20 kHz (dB)
-     - 0.011
+     - 0.012
      - 0.014
-     - 0.016
+     - 0.017
      - at most 0.3
      - transistors and LDI function
    * - Transistors against LDI response, 120 kHz (dB)
-     - 0.000
-     - 0.001
-     - 0.169
+     - 0.002
+     - 0.003
+     - 0.159
      - at most 0.3
      - transistors and LDI function
    * - Ready after power-down release (us)
@@ -236,7 +237,7 @@ instant. All figures are untrimmed.
    * - Ready after 1% settling of vout (us)
      - 53.0
      - 53.0
-     - 52.0
+     - 53.0
      - at least 0
      - transistors and sequencer
    * - Active current, vdda, vddd and iref (mA)
@@ -357,14 +358,15 @@ The following have not been verified:
 * only the capacitor array is drawn and extracted. Every other block is a
   schematic with estimated wire loads, and the macro has no top-level
   layout.
-* the THD stretch goal of -70 dBc at slow (-67.5 dBc).
+* the THD stretch goal of -70 dBc at slow (-67.8 dBc).
 * the 10 kHz window at fast, whose THD moved by 0.26 dB against windows
   60 us later, and the 10 kHz deck's convergence pair at tt, whose THD
   moved by 0.29 dB at a tolerance three times tighter (KHULP Design Notes,
   sections 5.5 and 5.6); both were first attempts, run on the first phase
   generator and not repeated on the new one.
-* the output offset over the mismatch samples: it is printed but has no
-  row yet.
+* the output offset over the mismatch samples: its row (at most 4 mV)
+  reads +4.03 mV on sample 1 and is listed open; the ladder's and the output
+  buffer's mismatch set it (KHULP Design Notes, section 6.8).
 * the sequencer's timing comes from the OpenROAD flow on sg13g2_stdcell
   at its slow and fast Liberty corners, not from a drawn macro.
 * the board filter of section 6.1.

@@ -947,9 +947,10 @@ run, committed settings) reads the output offset at -0.15, -0.10 and
 +0.92 mV at ``tt``, ``slow`` and ``fast`` (the CI run of section 6.6:
 +2.66, +1.28 and +5.79 mV), and the 20 kHz gain at -1.188, -1.190 and
 -1.193 dB, within 0.001 dB of that run. The own row ``output_offset``
-(at most 4 mV) is met at every corner. Mismatch samples 1 and 2 read
-+4.03 and -0.98 mV (sample 3 was stopped unfinished, to free the machine for
-the CI run), so ``output_offset_mismatch`` is missed on
+(at most 4 mV) is met at every corner. Mismatch samples 1, 2 and 3
+read +4.03, -0.98 and +0.34 mV (sample 3 from the CI run of 27 Dec
+01:24 UTC, commit ffa7413, which read every figure of this section
+again to the digits given), so ``output_offset_mismatch`` is missed on
 sample 1 by 0.03 mV (first attempt). Where it arises, from vout, v3 and
 vcm at the hold over the 100 samples from 70 us after the release
 (a scratch reading of the run's saved nodes, within 0.3 mV of the
@@ -967,3 +968,9 @@ On sample 1 the ladder's own mismatch (its OTAs and switches, not
 separated) adds +2.8 mV and the output buffer's +1.4 mV against ``tt``.
 Both blocks would need smaller offsets to hold 4 mV over the samples
 with margin; that is not done.
+
+In the CI run of commit ffa7413 the 10 kHz THD at vout at the hold reads
+-76.28, -67.79 and -78.69 dBc at ``tt``, ``slow`` and ``fast`` (section
+6.6: -76.90, -67.54 and -77.42), and ``thd10k`` prints the offset at
+-0.14, -0.05 and +0.94 mV. The whole-filter decks took 0.5 to 1.9% more
+accepted time points than in the run of section 6.6.

@@ -13,7 +13,10 @@ coupling sees half a period of delay and the LDI mapping holds. Every
 branch is a stray-insensitive switched capacitor of one or two 200 fF MIM
 units into 32-unit integrating capacitors. The branches of one integrator
 share their right-plate switches, which open on early phases so that
-their charge injection does not depend on the signal. Nodes v1 and v2 are
+their charge injection does not depend on the signal; as the right plates
+only ever sit at vcm, each of those switches is a single nmos, which
+leaves about a tenth of a transmission gate's charge on the integrators
+(KHULP Design Notes, section 6.8). Nodes v1 and v2 are
 scaled by one half for equal swing. The input branch is inverting, so the
 macro is inverting (vout - vcm = -H(z) (vin - vcm)).
 
@@ -30,19 +33,16 @@ macro is inverting (vout - vcm = -H(z) (vin - vcm)).
 ## 1. Results
 
 The figures below come from one whole `.ci/run` on a fresh clone with an
-empty HOME (commit 6f0b98d, 26 Dec 2026, 19:37 to 21:27 UTC, 109.5 min
-(6571 s) on 8 cores, exit 0). The last phases run of `make crossings`
-shared the machine for its first 4 min, and twelve block runs of 1 to 5 min
-at nice 10, up to four at once (KHULP Design Notes, section 6.5), from its
-15th to its 37th minute. 167
-tests passed, the array signed off with SIGNOFF PASS, and the macro signed
-off with SIGNOFF PASS, with all 35 spec items and all 3 planted faults
-passed. The lock comparison was not applicable, because the clone had no
-locked originals beside it. The run is inside CI's limit of 120 min but
-over the 90 min that a submission may take (section 4). After it, commit
-02b4c40 changed the vcm_z and buffer_kick benches so that their operating
-points need no fallback; run at every corner with signoff sim, their figures moved by
-0.3 ns and 0.2 dB at most (KHULP Design Notes, section 6.5).
+empty HOME (commit ffa7413, 27 Dec 2026, 01:24 to 03:27 UTC, 122.4 min
+(7342 s) on 8 cores, exit 0); nothing else ran on the machine but a few
+file reads. 167 tests passed, the array signed off with SIGNOFF PASS, and
+the macro with SIGNOFF OPEN: 36 of 37 spec items and all 3 planted faults
+passed, and the one open item, the output offset over the mismatch
+samples (+4.03 mV on sample 1 against at most 4), is listed in
+`signoff/pending`. The lock comparison was not applicable, because the
+clone had no locked originals beside it. The run is over the 90 min that
+a submission may take and, on this machine that night, over CI's 120 min
+limit (section 4).
 The capacitor array is simulated from its extracted layout in every filter
 bench; every other block is a schematic with estimated wire loads. Every
 tone figure reads vout at the ADC's hold instant, 2 ns before the bottom
@@ -55,19 +55,20 @@ figures with their curves.
 
 | Figure | tt | slow | fast | Limit | Bench |
 |---|---|---|---|---|---|
-| Gain, 2 Vpp 10 kHz (dB) | -0.992 | -0.998 | -0.991 | -1.6 to -0.4 | thd10k |
-| THD, 2 Vpp 10 kHz through 1 kohm, vout at the hold (dBc) | -76.9 | -67.5 | -77.4 | at most -60 (stretch -70) | thd10k |
-| THD, the same, held ADC samples (dBc) | -74.9 | -67.1 | -76.5 | | thd10k |
-| LDI response against transistors, 10 kHz (dB) | 0.004 | 0.003 | 0.005 | at most 0.3 | thd10k |
-| Output offset, vout - (2 vcm - vin) (mV) | 2.66 | 1.28 | 5.79 | | thd10k |
+| Gain, 2 Vpp 10 kHz (dB) | -0.992 | -0.998 | -0.992 | -1.6 to -0.4 | thd10k |
+| THD, 2 Vpp 10 kHz through 1 kohm, vout at the hold (dBc) | -76.3 | -67.8 | -78.7 | at most -60 (stretch -70) | thd10k |
+| THD, the same, held ADC samples (dBc) | -74.5 | -67.5 | -78.6 | | thd10k |
+| LDI response against transistors, 10 kHz (dB) | 0.003 | 0.002 | 0.004 | at most 0.3 | thd10k |
+| Output offset, vout - (2 vcm - vin) (mV) | -0.15 | -0.10 | +0.92 | -4 to 4 (own row) | tone20k |
+| Output offset, 3 mismatch samples at tt (mV) | +4.03, -0.98, +0.34 | | | -4 to 4 (own row; missed on sample 1, open) | tone20k |
 | Gain, 2 Vpp 20 kHz (dB) | -1.188 | -1.190 | -1.193 | -1.6 to -0.4 | tone20k |
-| Gain, 20 kHz, 3 mismatch samples at tt (dB) | -1.200 to -1.169 | | | -1.6 to -0.4 | tone20k |
-| LDI response against transistors, 20 kHz (dB) | 0.011 | 0.014 | 0.016 | at most 0.3 | tone20k |
-| Attenuation at 120 kHz (dB) | 52.80 | 52.80 | 52.97 | at least 40 | tone120k |
-| LDI response against transistors, 120 kHz (dB) | 0.000 | 0.001 | 0.169 | at most 0.3 | tone120k |
-| 120 kHz ripple on vcm (mV) | 0.004 | 0.003 | 0.014 | | tone120k |
+| Gain, 20 kHz, 3 mismatch samples at tt (dB) | -1.200 to -1.170 | | | -1.6 to -0.4 | tone20k |
+| LDI response against transistors, 20 kHz (dB) | 0.012 | 0.014 | 0.017 | at most 0.3 | tone20k |
+| Attenuation at 120 kHz (dB) | 52.80 | 52.80 | 52.96 | at least 40 | tone120k |
+| LDI response against transistors, 120 kHz (dB) | 0.002 | 0.003 | 0.159 | at most 0.3 | tone120k |
+| 120 kHz ripple on vcm (mV) | 0.005 | 0.002 | 0.016 | | tone120k |
 | Ready after power-down release (us) | 200.6 | 200.6 | 200.6 | at most 250 | wake |
-| Ready after 1% settling (us) | 53.0 | 53.0 | 52.0 | at least 0 | wake |
+| Ready after 1% settling (us) | 53.0 | 53.0 | 53.0 | at least 0 | wake |
 | Active current (mA) | 0.416 | | | at most 0.7 | active |
 | Power-down current (uA) | | | 0.060 | at most 1 | pd |
 | Dynamic range, estimate (dB) | 74.49 | 75.66 | 73.58 | at least 72 | noise |
@@ -76,18 +77,18 @@ figures with their curves.
 | OTA DC loop gain, vcm +- 1.05 V (dB) | 82.1 | 80.6 | 78.4 | at least 66 (own row) | ota_loop |
 | OTA settling to 0.01% (ns) | 145.5 | 144.8 | 142.2 | at most 200 (own row) | ota_settle |
 | Buffer phase margin (deg) | 74.5 | 78.9 | 68.3 | at least 60 | buffer_loop |
-| Buffer THD at the ADC's hold (dBc) | -87.7 | -88.2 | -93.0 | at most -70 (own row) | buffer_kick |
-| Bench ADC settling at the hold (uV) | 3.2 | 4.5 | 2.5 | at most 200 (own row) | buffer_kick |
+| Buffer THD at the ADC's hold (dBc) | -87.7 | -88.4 | -92.9 | at most -70 (own row) | buffer_kick |
+| Bench ADC settling at the hold (uV) | 3.2 | 4.5 | 2.4 | at most 200 (own row) | buffer_kick |
 | Follower THD, 3 mismatch samples (dBc) | -83.1 worst | | | at most -60 (own row) | buffer_thd |
 | Bias and vcm start-up to 1% (us) | 4.39 | 5.23 | 3.61 | at most 20 | startup |
 | vcm output impedance, 10 to 200 kHz (ohm) | 43.6 | 39.7 | 46.9 | at most 100 (own row) | vcm_z |
-| vcm recovery after a kick (ns) | 70.4 | 61.5 | 75.8 | at most 200 (own row) | vcm_z |
-| Phase non-overlap, switch levels at 20 and 80% of vdda (ns) | 18.85 | 16.35 | 21.53 | at least 10 (own row) | phases |
-| Early lead, both polarities (ns) | 6.18 | 6.10 | 6.29 | at least 3 (own row) | phases |
-| Polarity skew of the phase lines (ns) | 0.97 | 0.54 | 1.27 | at most 2 (own row) | phases |
+| vcm recovery after a kick (ns) | 70.5 | 61.7 | 76.1 | at most 200 (own row) | vcm_z |
+| Phase non-overlap, switch levels at 20 and 80% of vdda (ns) | 19.06 | 16.44 | 21.79 | at least 10 (own row) | phases |
+| Early lead, both polarities (ns) | 6.65 | 6.43 | 6.89 | at least 3 (own row) | phases |
+| Polarity skew of the phase lines (ns) | 0.26 | 0.40 | 0.52 | at most 2 (own row) | phases |
 | Model gain, 20 kHz (dB) | -1.180 | -1.181 | -1.182 | | tone20k, model |
-| Model against transistors, 20 kHz (dB) | 0.008 | 0.009 | 0.010 | at most 0.3 | tone20k, model |
-| Model against transistors, 3 mismatch samples (dB) | 0.009 to 0.020 | | | at most 0.3 | tone20k, model |
+| Model against transistors, 20 kHz (dB) | 0.008 | 0.010 | 0.011 | at most 0.3 | tone20k, model |
+| Model against transistors, 3 mismatch samples (dB) | 0.010 to 0.020 | | | at most 0.3 | tone20k, model |
 | Sequencer testbench failures, Icarus / Verilator | 0 / 0 | | | 0 | seq |
 | Unknown outputs after reset, Icarus | 0 | | | 0 | seq |
 | Routing violations / setup / hold slack (ns), slow and fast, 5% derate | 0 / 98.69 / 0.136 | | | 0 / at least 0 / at least 0 | flow |
@@ -163,81 +164,84 @@ configuration in `signoff/`.
 The whole-filter benches dominate the run. Every deck prints its CPU time
 and time points after each analysis (ngspice `rusage`), and
 `make cost RUN=build/signoff/khulp` gathers them. The table below is that
-of the CI run of section 1 (commit 6f0b98d, 26 Dec 2026), with the
+of the CI run of section 1 (commit ffa7413, 27 Dec 2026), with the
 simulator at reltol 1e-4 and gear integration and one thread a run.
 
 | Bench | Point | ngspice runs | CPU min | Accepted | Rejected | Wall min |
 |---|---|---|---|---|---|---|
-| thd10k | fast | 1 | 68.4 | 443976 | 162516 | 68.5 |
-| thd10k | slow | 1 | 67.5 | 448212 | 173119 | 67.6 |
-| thd10k | tt | 1 | 65.7 | 448206 | 160486 | 65.8 |
-| wake | slow | 1 | 43.0 | 294776 | 111716 | 108.0 |
-| wake | fast | 1 | 42.3 | 291060 | 104679 | 109.1 |
-| wake | tt | 1 | 39.9 | 294373 | 102660 | 79.4 |
-| tone20k | tt_sample_1 | 2 | 38.4 | 231316 | 83145 | 38.5 |
-| tone20k | slow | 2 | 38.3 | 231985 | 88773 | 38.4 |
-| tone20k | tt_sample_2 | 2 | 38.2 | 232367 | 83709 | 38.3 |
-| tone20k | fast | 2 | 37.7 | 229427 | 83326 | 37.8 |
-| tone20k | tt | 2 | 37.1 | 231553 | 81914 | 37.2 |
-| tone120k | slow | 1 | 29.6 | 207779 | 80346 | 68.8 |
-| tone20k | tt_sample_3 | 2 | 29.0 | 231928 | 83875 | 29.1 |
-| tone120k | fast | 1 | 28.3 | 205624 | 75963 | 67.6 |
-| tone120k | tt | 1 | 26.3 | 207771 | 73911 | 65.0 |
-| active | tt | 1 | 4.0 | 27132 | 8963 | 71.6 |
-| pd | fast | 1 | 2.8 | 18102 | 5480 | 69.9 |
-| phases | slow | 1 | 1.3 | 34203 | 6147 | 71.4 |
-| phases | fast | 1 | 1.2 | 34353 | 6094 | 71.6 |
-| phases | tt | 1 | 1.1 | 34396 | 5923 | 71.1 |
-| buffer_kick | fast | 1 | 0.4 | 44974 | 10095 | 0.4 |
-| ota_settle | tt | 1 | 0.4 | 21536 | 104 | 0.4 |
+| thd10k | slow | 1 | 78.2 | 450615 | 168774 | 78.3 |
+| thd10k | tt | 1 | 75.8 | 454309 | 166661 | 75.9 |
+| thd10k | fast | 1 | 74.8 | 451143 | 165990 | 74.8 |
+| wake | tt | 1 | 49.7 | 297409 | 108480 | 93.4 |
+| wake | slow | 1 | 46.7 | 296680 | 110796 | 122.0 |
+| wake | fast | 1 | 45.0 | 295258 | 107904 | 120.6 |
+| tone20k | slow | 2 | 42.9 | 233192 | 86617 | 43.0 |
+| tone20k | tt | 2 | 42.5 | 234849 | 85440 | 42.5 |
+| tone20k | fast | 2 | 42.1 | 233321 | 85417 | 42.2 |
+| tone20k | tt_sample_1 | 2 | 40.7 | 233693 | 82674 | 40.7 |
+| tone20k | tt_sample_2 | 2 | 39.0 | 236149 | 85190 | 39.0 |
+| tone20k | tt_sample_3 | 2 | 38.6 | 234485 | 86273 | 38.7 |
+| tone120k | tt | 1 | 35.6 | 210741 | 77548 | 77.1 |
+| tone120k | slow | 1 | 33.8 | 208739 | 78428 | 76.8 |
+| tone120k | fast | 1 | 32.0 | 209474 | 77672 | 75.3 |
+| active | tt | 1 | 4.4 | 27427 | 9426 | 81.3 |
+| pd | fast | 1 | 2.9 | 18299 | 5600 | 79.6 |
+| phases | slow | 1 | 1.3 | 34333 | 6014 | 80.9 |
+| phases | fast | 1 | 1.2 | 34731 | 6395 | 80.9 |
+| phases | tt | 1 | 1.1 | 34599 | 6220 | 80.7 |
+| ota_settle | tt | 1 | 0.6 | 21536 | 104 | 0.6 |
+| buffer_kick | tt | 1 | 0.5 | 44261 | 9907 | 0.5 |
+| buffer_kick | slow | 1 | 0.5 | 43464 | 9923 | 0.5 |
+| ota_settle | slow | 1 | 0.5 | 21523 | 124 | 0.5 |
 | ota_settle | fast | 1 | 0.4 | 21547 | 107 | 0.4 |
-| buffer_kick | slow | 1 | 0.4 | 43359 | 9931 | 0.4 |
-| buffer_kick | tt | 1 | 0.4 | 44552 | 9934 | 0.4 |
-| ota_settle | slow | 1 | 0.4 | 21523 | 124 | 0.4 |
-| startup | slow | 1 | 0.1 | 8142 | 92 | 0.1 |
-| vcm_z | fast | 1 | 0.1 | 12297 | 564 | 0.1 |
-| vcm_z | tt | 1 | 0.1 | 12100 | 529 | 0.1 |
+| buffer_kick | fast | 1 | 0.4 | 44780 | 10041 | 0.4 |
+| startup | slow | 1 | 0.2 | 8142 | 92 | 0.2 |
+| startup | fast | 1 | 0.2 | 8110 | 67 | 0.2 |
 | startup | tt | 1 | 0.1 | 8126 | 78 | 0.1 |
-| startup | fast | 1 | 0.1 | 8110 | 67 | 0.1 |
+| vcm_z | tt | 1 | 0.1 | 12099 | 514 | 0.1 |
 | faults/ota_cascode_gate_vbn/run |  | 3 | 0.1 | 0 | 0 | 0.1 |
-| vcm_z | slow | 1 | 0.1 | 12064 | 532 | 0.1 |
-| ota_loop | slow | 1 | 0.0 | 0 | 0 | 0.0 |
+| vcm_z | fast | 1 | 0.1 | 12288 | 560 | 0.1 |
+| vcm_z | slow | 1 | 0.1 | 12040 | 486 | 0.1 |
 | ota_loop | slow_temp_-40 | 1 | 0.0 | 0 | 0 | 0.0 |
 | ota_loop | tt_temp_-40 | 1 | 0.0 | 0 | 0 | 0.0 |
-| ota_loop | fast | 1 | 0.0 | 0 | 0 | 0.0 |
-| ota_loop | fast_temp_-40 | 1 | 0.0 | 0 | 0 | 0.0 |
 | ota_loop | tt_temp_85 | 1 | 0.0 | 0 | 0 | 0.0 |
 | ota_loop | tt | 1 | 0.0 | 0 | 0 | 0.0 |
+| ota_loop | fast_temp_-40 | 1 | 0.0 | 0 | 0 | 0.0 |
+| ota_loop | slow | 1 | 0.0 | 0 | 0 | 0.0 |
+| ota_loop | fast | 1 | 0.0 | 0 | 0 | 0.0 |
 | ota_loop | slow_temp_85 | 1 | 0.0 | 0 | 0 | 0.0 |
 | ota_loop | fast_temp_85 | 1 | 0.0 | 0 | 0 | 0.0 |
 | faults/buffer_miller_cap_small/run |  | 3 | 0.0 | 0 | 0 | 0.0 |
+| buffer_thd | tt_sample_1 | 1 | 0.0 | 0 | 0 | 0.0 |
 | buffer_thd | tt_sample_3 | 1 | 0.0 | 0 | 0 | 0.0 |
 | buffer_thd | tt_sample_2 | 1 | 0.0 | 0 | 0 | 0.0 |
-| buffer_thd | tt_sample_1 | 1 | 0.0 | 0 | 0 | 0.0 |
-| noise | fast | 3 | 0.0 | 0 | 0 | 0.0 |
 | buffer_loop | slow | 1 | 0.0 | 0 | 0 | 0.0 |
 | noise | slow | 3 | 0.0 | 0 | 0 | 0.0 |
 | buffer_loop | fast | 1 | 0.0 | 0 | 0 | 0.0 |
 | buffer_loop | tt | 1 | 0.0 | 0 | 0 | 0.0 |
+| noise | fast | 3 | 0.0 | 0 | 0 | 0.0 |
 | noise | tt | 3 | 0.0 | 0 | 0 | 0.0 |
 
-total CPU 643.5 min in 68 ngspice runs at 52 points; wall 109.4 min from the first to the last file of build/signoff/khulp
+total CPU 732.1 min in 68 ngspice runs at 52 points; wall 122.3 min from the first to the last file of build/signoff/khulp
 
-The decks hold 3864 us of whole-filter transient. This run took 10.7 to
-11.2 s of CPU a microsecond on thd10k with every core busy, where the same
-machine took 14.7 to 15.1 s in the run of the afternoon (commit e3dd155,
-142 min, 859 CPU-minutes, same decks and time points within 1%): the
-machine's speed, not the circuit, made most of the difference. The new
-phase generator keeps the time points of the old one and costs about 7%
-more CPU for its 14 more devices (KHULP Design Notes, section 6.3).
+The decks hold 3864 us of whole-filter transient. This run took 12.2 to
+12.8 s of CPU a microsecond on thd10k with every core busy, against 10.7
+to 11.2 s in the run of 26 Dec 19:37 UTC (commit 6f0b98d, 109.5 min,
+643.5 CPU-minutes) and 14.7 to 15.1 s that afternoon (commit e3dd155,
+142 min): the machine's speed varies by about a third. The single nmos
+right-plate switches and resized drivers of commit ffa7413 added 0.5 to
+1.9% accepted time points on the whole-filter decks against the run of
+6f0b98d (thd10k at tt 454,309 against 448,206), and the CPU per accepted
+point rose by 14% with six devices fewer, so the rest is the machine's
+speed.
 signoff starts the benches in the order in which the rows name them, so
-the wake runs at slow and fast started only when a tone20k run and then a
-tone120k run had ended on their cores, 65 min into the run, and ended at
-108 and 109 min, while the total CPU over 8 cores is 80 min. The cheaper setting xtrtol 21
-still stalls a whole-filter deck with the new generator (tone120k at tt),
-so the settings stay (KHULP Design Notes, section 6.3). The run is listed
-as open in `signoff/pending` against the 60 min budget, and it is over the
-90 min that a submission may take.
+the wake runs at slow and fast started only when cores came free 75 min
+into the run, and ended at 121 and 122 min, while the total CPU over 8
+cores is 92 min. The cheaper setting xtrtol 21 still stalls a
+whole-filter deck (tone120k at tt, KHULP Design Notes, section 6.3), so the
+settings stay. The run is listed as open in `signoff/pending` against the
+60 min budget; it is over the 90 min that a submission may take and, that
+night, over CI's 120 min limit.
 
 ## 5. Layout of the repository
 
