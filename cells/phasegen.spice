@@ -52,7 +52,7 @@ xp1eb  p1eb  g1    vdda  vdda  sg13_hv_pmos w=0.4u  l=4u    ng=1  $ edge matched
 * early lead: slow only toward the end of the phase
 xn1l   a1b   p1e   vss   vss   sg13_hv_nmos w=0.3u  l=0.45u ng=1  $ fast: p1 starts right after p1e
 xp1l   a1b   p1e   vdda  vdda  sg13_hv_pmos w=0.3u  l=6u    ng=1  $ slow rise sets the early lead of p1, 4.5 ns at ff, 3.6 V, -40 C
-xn1lb  a1    p1eb  vss   vss   sg13_hv_nmos w=0.3u  l=13.5u ng=1  $ slow fall sets the early lead of p1b; p1b rises with p1, 0.26 ns apart at tt
+xn1lb  a1    p1eb  vss   vss   sg13_hv_nmos w=0.3u  l=13.5u ng=1  $ slow fall sets the early lead of p1b; p1b rises as p1 falls, 0.26 ns apart at tt
 xp1lb  a1    p1eb  vdda  vdda  sg13_hv_pmos w=0.6u  l=0.4u  ng=1  $ fast: p1b starts right after p1eb
 
 * main lines, both from the early-lead stage, same drive
