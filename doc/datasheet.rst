@@ -365,8 +365,9 @@ The following have not been verified:
   sections 5.5 and 5.6); both were first attempts, run on the first phase
   generator and not repeated on the new one.
 * the output offset over the mismatch samples: its row (at most 4 mV)
-  reads +4.03 mV on sample 1 and is listed open; the ladder's and the output
-  buffer's mismatch set it (KHULP Design Notes, section 6.8).
+  reads +4.03 mV on sample 1 and is listed open; the input offsets of
+  OTAs 2 and 3 and of the output buffer set it (KHULP Design Notes,
+  section 6.8).
 * the sequencer's timing comes from the OpenROAD flow on sg13g2_stdcell
   at its slow and fast Liberty corners, not from a drawn macro.
 * the board filter of section 6.1.

@@ -964,10 +964,32 @@ sample 1     +3.78        +2.56              +1.21        -3.59
 sample 2     -1.26        -1.78              +0.53        -0.49
 ============ ============ ================== ============ ============
 
-On sample 1 the ladder's own mismatch (its OTAs and switches, not
-separated) adds +2.8 mV and the output buffer's +1.4 mV against ``tt``.
-Both blocks would need smaller offsets to hold 4 mV over the samples
-with margin; that is not done.
+On sample 1 the ladder's own mismatch adds +2.8 mV and the output
+buffer's +1.4 mV against ``tt``. DC-input runs of sample 1 (its deck of
+the CI run of commit ffa7413 with vin at vdd/2, 120 us, one thread each,
+27 Dec), with one amplifier at a time replaced by an ideal one (a
+controlled source of gain 1e4 about vcm through 1 kohm for an OTA, a unit
+follower for the buffer; the replaced cell left in place unloaded, so that
+every device keeps its mismatch draw), read vout - (2 vcm - vin) over 100
+to 120 us:
+
+================================ ============ =================
+Sample 1, DC input               vout (mV)    share (mV)
+================================ ============ =================
+as built                         +3.85
+output buffer ideal              +2.76        buffer +1.09
+OTA 1 ideal                      +5.51        OTA 1 -1.66
+OTA 2 ideal                      +1.37        OTA 2 +2.48
+OTA 3 ideal                      +1.81        OTA 3 +2.04
+================================ ============ =================
+
+The shares add to +3.95 mV. The offsets of OTAs 2 and 3 and of the
+output buffer set the miss; OTA 1's partly cancels them on this sample.
+As built the offset still moved by +0.59 mV from 60 to 80 us to 100 to
+120 us of the run on this sample (0.03 mV at ``tt``), so it may settle
+higher than these figures. Smaller input offsets in
+the OTA (its mirror and sinks as well as its pair) and the buffer are the
+next attempt; they are not done.
 
 In the CI run of commit ffa7413 the 10 kHz THD at vout at the hold reads
 -76.28, -67.79 and -78.69 dBc at ``tt``, ``slow`` and ``fast`` (section
