@@ -871,7 +871,7 @@ integrator, on the early lines) only ever join nodes at vcm. A scratch
 bench of one integrator (the macro's OTA with an ideal 10 uA bias, 6.4 pF
 with 1 Gohm across it, three 200 fF branches from vcm through 3 kohm, the
 two right-plate switches, the level shifter and phase generator from an
-ideal clock, 25 us, one thread, 27 Dec, not kept) read the drift of the
+ideal clock, 25 us, ngspice's thread count left unset, 27 Dec, not kept) read the drift of the
 integrator's output per clock period. Its switch part, the drift with the
 switches as drawn less the drift with ideal switches (1 kohm, no charge),
 times 6.4 pF:
@@ -892,7 +892,7 @@ corner. At vcm the pmos half carried a fifth to two fifths of the
 tgate's current: the nmos alone reads 3.7 kohm from slow to fast (DC
 operating point, 10 mV across it) against 2.9 to 2.2 kohm for the tgate,
 and the right plates' time constant stays under 3 ns against a
-230 ns phase. The six switches are now one nmos each (1/0.45 um), and the
+230 ns phase (3.7 kohm times about 0.62 pF, an estimate). The six switches are now one nmos each (1/0.45 um), and the
 ladder no longer takes p1eb and p2eb.
 
 The DC-input runs of section 6.7 with the nmos switches (first generator
@@ -949,8 +949,9 @@ run, committed settings) reads the output offset at -0.15, -0.10 and
 -1.193 dB, within 0.001 dB of that run. The own row ``output_offset``
 (at most 4 mV) is met at every corner. Mismatch samples 1, 2 and 3
 read +4.03, -0.98 and +0.34 mV (sample 3 from the CI run of 27 Dec
-01:24 UTC, commit ffa7413, which read every figure of this section
-again to the digits given), so ``output_offset_mismatch`` is missed on
+01:24 UTC, commit ffa7413, which read the tone20k figures of this
+section and the phases figures at tt, slow and fast again to the digits
+given), so ``output_offset_mismatch`` is missed on
 sample 1 by 0.03 mV (first attempt). Where it arises, from vout, v3 and
 vcm at the hold over the 100 samples from 70 us after the release
 (a scratch reading of the run's saved nodes, within 0.3 mV of the

@@ -35,7 +35,7 @@ macro is inverting (vout - vcm = -H(z) (vin - vcm)).
 The figures below come from one whole `.ci/run` on a fresh clone with an
 empty HOME (commit ffa7413, 27 Dec 2026, 01:24 to 03:27 UTC, 122.4 min
 (7342 s) on 8 cores, exit 0); nothing else ran on the machine but a few
-file reads. 167 tests passed, the array signed off with SIGNOFF PASS, and
+file reads and a help command. 167 tests passed, the array signed off with SIGNOFF PASS, and
 the macro with SIGNOFF OPEN: 36 of 37 spec items and all 3 planted faults
 passed, and the one open item, the output offset over the mismatch
 samples (+4.03 mV on sample 1 against at most 4), is listed in
@@ -232,8 +232,8 @@ to 11.2 s in the run of 26 Dec 19:37 UTC (commit 6f0b98d, 109.5 min,
 right-plate switches and resized drivers of commit ffa7413 added 0.5 to
 1.9% accepted time points on the whole-filter decks against the run of
 6f0b98d (thd10k at tt 454,309 against 448,206), and the CPU per accepted
-point rose by 14% with six devices fewer, so the rest is the machine's
-speed.
+point rose by 14% with six devices fewer, which points to the machine's
+speed for the rest.
 signoff starts the benches in the order in which the rows name them, so
 the wake runs at slow and fast started only when cores came free 75 min
 into the run, and ended at 121 and 122 min, while the total CPU over 8
