@@ -892,7 +892,8 @@ corner. At vcm the pmos half carried a fifth to two fifths of the
 tgate's current: the nmos alone reads 3.7 kohm from slow to fast (DC
 operating point, 10 mV across it) against 2.9 to 2.2 kohm for the tgate,
 and the right plates' time constant stays under 3 ns against a
-230 ns phase (3.7 kohm times about 0.62 pF, an estimate). The six switches are now one nmos each (1/0.45 um), and the
+230 ns phase (3.7 kohm times about 0.62 pF, an estimate). The six
+switches are now one nmos each (1/0.45 um), and the
 ladder no longer takes p1eb and p2eb.
 
 The DC-input runs of section 6.7 with the nmos switches (first generator
