@@ -28,6 +28,10 @@ bsens   sens 0 v = {vdd/2} + sin(2*pi*20k*tau())
 * the post can say where distortion arises and read the output offset.
 .control
 save v(adca) v(adcb) v(xdut.rst) v(xdut.vcm) v(vout) v(xdut.v3) v(xdut.xladder.v1) v(xdut.xladder.v2)
+* xtrtol 21 from here, three times the configuration's 7: every figure that
+* this deck's rows read held its pair at 7 (KHULP Design Notes, section 6.9),
+* for 31% fewer time points.
+option xtrtol=21
 tran 50n 197u 0 100n uic
 rusage time totiter accept rejected
 meas tran release_s when v(xdut.rst)=1.5 fall=1

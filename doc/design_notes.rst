@@ -998,3 +998,76 @@ In the CI run of commit ffa7413 the 10 kHz THD at vout at the hold reads
 6.6: -76.90, -67.54 and -77.42), and ``thd10k`` prints the offset at
 -0.14, -0.05 and +0.94 mV. The whole-filter decks took 0.5 to 1.9% more
 accepted time points than in the run of section 6.6.
+
+6.9 Cheaper settings for the 20 kHz and wake decks, sixth attempt
+-----------------------------------------------------------------
+With the new generator and the single nmos right-plate switches (section
+6.8), xtrtol 21 was set once more from the control section of the
+``tone20k``, ``wake`` and ``tone120k`` decks, in a scratch copy of commit
+bfbb43a run in full at every corner and mismatch sample (``signoff sim``,
+27 Dec, one thread a run, twelve runs side by side on 8 cores). None
+stopped: ``tone120k`` at ``tt``, which had stalled at 64.88 us (section
+6.3), ran through. The pair of each figure is its value at the committed
+xtrtol 7, three times tighter, from the CI run of commit ffa7413 (sample 3
+of ``tone20k`` run again at xtrtol 7 in a scratch copy, which reproduced
+that run's time points, 234,485 accepted, and read -1.18969 dB and
++0.342 mV). The bounds are 0.005 dB for a gain, 0.1 mV for an offset and
+0.5 us for the ready margin.
+
+======== ============== ================= =================== =================== ======
+Deck     Point          Figure            xtrtol 7            xtrtol 21           Pair
+======== ============== ================= =================== =================== ======
+tone20k  tt             gain (dB)         -1.188              -1.1878             met
+tone20k  slow           gain (dB)         -1.190              -1.1892             met
+tone20k  fast           gain (dB)         -1.193              -1.1938             met
+tone20k  sample 1       gain (dB)         -1.200              -1.1995             met
+tone20k  sample 2       gain (dB)         -1.170              -1.1690             met
+tone20k  sample 3       gain (dB)         -1.18969            -1.18925            met
+tone20k  tt             offset (mV)       -0.15               -0.17               met
+tone20k  slow           offset (mV)       -0.10               -0.13               met
+tone20k  fast           offset (mV)       +0.92               +0.89               met
+tone20k  sample 1       offset (mV)       +4.03               +4.01               met
+tone20k  sample 2       offset (mV)       -0.98               -1.01               met
+tone20k  sample 3       offset (mV)       +0.342              +0.313              met
+tone20k  tt, slow, fast LDI error (dB)    0.012, 0.014, 0.017 0.011, 0.013, 0.017 met
+tone20k  tt, slow, fast model error (dB)  0.008, 0.010, 0.011 0.008, 0.008, 0.011 met
+wake     tt, slow, fast ready (us)        200.6               200.6               met
+wake     tt, slow, fast ready margin (us) 53.0                53.02               met
+tone120k tt             attenuation (dB)  52.80               52.86               missed
+tone120k slow           attenuation (dB)  52.80               52.76               missed
+tone120k fast           attenuation (dB)  52.96               refused             missed
+======== ============== ================= =================== =================== ======
+
+At ``fast`` the 120 kHz post refused the run: its two windows read
+-53.0217 and -53.0100 dB. The 120 kHz output is about 5 mVpp, and the
+looser step moves its attenuation by 0.04 to 0.06 dB, so ``tone120k``
+stays at xtrtol 7. ``tone20k`` and ``wake`` hold every figure that their
+rows read and now set xtrtol 21 before ``tran``; the 10 kHz deck stays at
+the committed settings, as its THD must. The looser step took 31% fewer
+accepted time points: ``tone20k`` 156,569 to 162,005 against 233,192 to
+236,149, ``wake`` 199,075 to 205,169 against 295,258 to 297,409, and
+``tone120k`` at ``fast`` 145,471 against 209,474. Mismatch sample 1 still
+misses the output offset row (+4.01 mV, section 6.8).
+
+The 10 kHz windows were tried earlier, as the smaller release transient
+of the offset might allow: the committed 367 us ``thd10k`` deck was run at
+``tt``, ``slow`` and ``fast`` (scratch copy of commit bfbb43a, committed
+settings, one thread a run, three runs side by side, 27 Dec; it reproduced
+the CI run's time points, 454,309, 450,615 and 451,143 accepted) and
+posted with its windows from 60 us after the release (the earliest that
+the 50 us pre-roll allows) and from the committed 140 us. The gain moved
+by at most 0.00006 dB and the offset by at most 0.007 mV, but vout's THD
+at the hold read -77.19, -67.99 and -80.20 dBc from 60 us against
+-76.28, -67.79 and -78.69 dBc from 140 us: 0.91, 0.20 and 1.50 dB, over
+the 0.2 dB of the deck pairs at ``tt`` and ``fast``. The windows stay at
+140 us and the deck at 367 us (first attempt on the new generator).
+
+In the CI runs of 26 and 27 Dec signoff, which starts the runs in the
+order in which the rows name them, began the wake runs at ``slow`` and
+``fast`` only when the 120 kHz runs ended, which began when the 20 kHz
+runs ended, while the three 10 kHz runs held their cores throughout.
+``.ci/run`` now gives signoff two runs more than the machine's cores
+(``-j 10`` on 8), so that the wake and 120 kHz runs start together once
+the 20 kHz runs end; a processor-sharing estimate of the run from the
+CPU minutes above put the end at 86 min against 94 min with one run a
+core.
