@@ -1071,3 +1071,14 @@ runs ended, while the three 10 kHz runs held their cores throughout.
 the 20 kHz runs end; a processor-sharing estimate of the run from the
 CPU minutes above put the end at 86 min against 94 min with one run a
 core.
+
+The clean-clone ``.ci/run`` of commit 39c90cb (27 Dec, 08:44 to 10:10 UTC,
+empty HOME) passed every row but ``output_offset_mismatch`` and every
+planted fault, and took 85.9 min (5155 s) against 122.4 min for commit
+ffa7413. Its tone20k and wake runs read the figures and time points of
+the scratch runs above, and every other deck the figures and time points
+of the run of ffa7413. The three thd10k runs ended the run, at 84 to
+85 min. ngspice's printed analysis time, which ``make cost`` sums, is
+elapsed time and counts the waits for a core: in the scratch runs ``ps``
+read about 33 CPU-minutes for a tone20k run whose analysis time printed
+54 min, twelve runs on 8 cores. The 60 min budget is not met.

@@ -33,16 +33,15 @@ macro is inverting (vout - vcm = -H(z) (vin - vcm)).
 ## 1. Results
 
 The figures below come from one whole `.ci/run` on a fresh clone with an
-empty HOME (commit ffa7413, 27 Dec 2026, 01:24 to 03:27 UTC, 122.4 min
-(7342 s) on 8 cores, exit 0); nothing else ran on the machine but a few
-file reads and a help command. 167 tests passed, the array signed off with SIGNOFF PASS, and
-the macro with SIGNOFF OPEN: 36 of 37 spec items and all 3 planted faults
-passed, and the one open item, the output offset over the mismatch
-samples (+4.03 mV on sample 1 against at most 4), is listed in
-`signoff/pending`. The lock comparison was not applicable, because the
-clone had no locked originals beside it. The run is over the 90 min that
-a submission may take and, on this machine that night, over CI's 120 min
-limit (section 4).
+empty HOME (commit 39c90cb, 27 Dec 2026, 08:44 to 10:10 UTC, 85.9 min
+(5155 s) on 8 cores, exit 0); nothing else ran on the machine but process
+listings and log reads. 167 tests passed, the array signed off with
+SIGNOFF PASS, and the macro with SIGNOFF OPEN: 36 of 37 spec items and all
+3 planted faults passed, and the one open item, the output offset over
+the mismatch samples (+4.01 mV on sample 1 against at most 4), is listed
+in `signoff/pending`. The lock comparison was not applicable, because the
+clone had no locked originals beside it. The run is inside the 90 min
+that a submission may take and over the 60 min budget (section 4).
 The capacitor array is simulated from its extracted layout in every filter
 bench; every other block is a schematic with estimated wire loads. Every
 tone figure reads vout at the ADC's hold instant, 2 ns before the bottom
@@ -50,8 +49,10 @@ plate opens; the THD of the bench ADC's held samples is given beside it.
 The dynamic range is an estimate from `.noise` and sampled kT/C, because
 ngspice has no periodic noise analysis. The model figures come from the
 real-number model at the extracted ratios, with the OTA gain of the same
-corner's ota_loop run. The datasheet (doc/datasheet.rst) gives the same
-figures with their curves.
+corner's ota_loop run. The datasheet (doc/datasheet.rst) gives the
+figures of the CI run of commit ffa7413 with their curves; they differ
+from these only in the tone20k figures, by no more than the pairs of
+KHULP Design Notes, section 6.9.
 
 | Figure | tt | slow | fast | Limit | Bench |
 |---|---|---|---|---|---|
@@ -59,11 +60,11 @@ figures with their curves.
 | THD, 2 Vpp 10 kHz through 1 kohm, vout at the hold (dBc) | -76.3 | -67.8 | -78.7 | at most -60 (stretch -70) | thd10k |
 | THD, the same, held ADC samples (dBc) | -74.5 | -67.5 | -78.6 | | thd10k |
 | LDI response against transistors, 10 kHz (dB) | 0.003 | 0.002 | 0.004 | at most 0.3 | thd10k |
-| Output offset, vout - (2 vcm - vin) (mV) | -0.15 | -0.10 | +0.92 | -4 to 4 (own row) | tone20k |
-| Output offset, 3 mismatch samples at tt (mV) | +4.03, -0.98, +0.34 | | | -4 to 4 (own row; missed on sample 1, open) | tone20k |
-| Gain, 2 Vpp 20 kHz (dB) | -1.188 | -1.190 | -1.193 | -1.6 to -0.4 | tone20k |
-| Gain, 20 kHz, 3 mismatch samples at tt (dB) | -1.200 to -1.170 | | | -1.6 to -0.4 | tone20k |
-| LDI response against transistors, 20 kHz (dB) | 0.012 | 0.014 | 0.017 | at most 0.3 | tone20k |
+| Output offset, vout - (2 vcm - vin) (mV) | -0.17 | -0.13 | +0.89 | -4 to 4 (own row) | tone20k |
+| Output offset, 3 mismatch samples at tt (mV) | +4.01, -1.01, +0.31 | | | -4 to 4 (own row; missed on sample 1, open) | tone20k |
+| Gain, 2 Vpp 20 kHz (dB) | -1.188 | -1.189 | -1.194 | -1.6 to -0.4 | tone20k |
+| Gain, 20 kHz, 3 mismatch samples at tt (dB) | -1.200 to -1.169 | | | -1.6 to -0.4 | tone20k |
+| LDI response against transistors, 20 kHz (dB) | 0.011 | 0.013 | 0.017 | at most 0.3 | tone20k |
 | Attenuation at 120 kHz (dB) | 52.80 | 52.80 | 52.96 | at least 40 | tone120k |
 | LDI response against transistors, 120 kHz (dB) | 0.002 | 0.003 | 0.159 | at most 0.3 | tone120k |
 | 120 kHz ripple on vcm (mV) | 0.005 | 0.002 | 0.016 | | tone120k |
@@ -87,8 +88,8 @@ figures with their curves.
 | Early lead, both polarities (ns) | 6.65 | 6.43 | 6.89 | at least 3 (own row) | phases |
 | Polarity skew of the phase lines (ns) | 0.26 | 0.40 | 0.52 | at most 2 (own row) | phases |
 | Model gain, 20 kHz (dB) | -1.180 | -1.181 | -1.182 | | tone20k, model |
-| Model against transistors, 20 kHz (dB) | 0.008 | 0.010 | 0.011 | at most 0.3 | tone20k, model |
-| Model against transistors, 3 mismatch samples (dB) | 0.010 to 0.020 | | | at most 0.3 | tone20k, model |
+| Model against transistors, 20 kHz (dB) | 0.008 | 0.008 | 0.011 | at most 0.3 | tone20k, model |
+| Model against transistors, 3 mismatch samples (dB) | 0.009 to 0.020 | | | at most 0.3 | tone20k, model |
 | Sequencer testbench failures, Icarus / Verilator | 0 / 0 | | | 0 | seq |
 | Unknown outputs after reset, Icarus | 0 | | | 0 | seq |
 | Routing violations / setup / hold slack (ns), slow and fast, 5% derate | 0 / 98.69 / 0.136 | | | 0 / at least 0 / at least 0 | flow |
@@ -161,87 +162,90 @@ configuration in `signoff/`.
 
 ## 4. Simulation cost
 
-The whole-filter benches dominate the run. Every deck prints its CPU time
-and time points after each analysis (ngspice `rusage`), and
+The whole-filter benches dominate the run. Every deck prints its analysis
+time and time points after each analysis (ngspice `rusage`), and
 `make cost RUN=build/signoff/khulp` gathers them. The table below is that
-of the CI run of section 1 (commit ffa7413, 27 Dec 2026), with the
-simulator at reltol 1e-4 and gear integration and one thread a run.
+of the CI run of section 1 (commit 39c90cb, 27 Dec 2026), with the
+simulator at reltol 1e-4, gear integration and xtrtol 7 from the
+configuration, xtrtol 21 set in the control sections of the tone20k and
+wake decks (KHULP Design Notes, section 6.9), and one thread a run. The
+column headed CPU min is ngspice's analysis time, which counts the time
+that a run waits for a core: this run gave signoff ten runs on 8 cores,
+and in the scratch runs of that section `ps` read about 33 CPU-minutes
+for a tone20k run whose analysis time printed 54 min with twelve runs on
+8 cores.
 
 | Bench | Point | ngspice runs | CPU min | Accepted | Rejected | Wall min |
 |---|---|---|---|---|---|---|
-| thd10k | slow | 1 | 78.2 | 450615 | 168774 | 78.3 |
-| thd10k | tt | 1 | 75.8 | 454309 | 166661 | 75.9 |
-| thd10k | fast | 1 | 74.8 | 451143 | 165990 | 74.8 |
-| wake | tt | 1 | 49.7 | 297409 | 108480 | 93.4 |
-| wake | slow | 1 | 46.7 | 296680 | 110796 | 122.0 |
-| wake | fast | 1 | 45.0 | 295258 | 107904 | 120.6 |
-| tone20k | slow | 2 | 42.9 | 233192 | 86617 | 43.0 |
-| tone20k | tt | 2 | 42.5 | 234849 | 85440 | 42.5 |
-| tone20k | fast | 2 | 42.1 | 233321 | 85417 | 42.2 |
-| tone20k | tt_sample_1 | 2 | 40.7 | 233693 | 82674 | 40.7 |
-| tone20k | tt_sample_2 | 2 | 39.0 | 236149 | 85190 | 39.0 |
-| tone20k | tt_sample_3 | 2 | 38.6 | 234485 | 86273 | 38.7 |
-| tone120k | tt | 1 | 35.6 | 210741 | 77548 | 77.1 |
-| tone120k | slow | 1 | 33.8 | 208739 | 78428 | 76.8 |
-| tone120k | fast | 1 | 32.0 | 209474 | 77672 | 75.3 |
-| active | tt | 1 | 4.4 | 27427 | 9426 | 81.3 |
-| pd | fast | 1 | 2.9 | 18299 | 5600 | 79.6 |
-| phases | slow | 1 | 1.3 | 34333 | 6014 | 80.9 |
-| phases | fast | 1 | 1.2 | 34731 | 6395 | 80.9 |
-| phases | tt | 1 | 1.1 | 34599 | 6220 | 80.7 |
-| ota_settle | tt | 1 | 0.6 | 21536 | 104 | 0.6 |
-| buffer_kick | tt | 1 | 0.5 | 44261 | 9907 | 0.5 |
-| buffer_kick | slow | 1 | 0.5 | 43464 | 9923 | 0.5 |
+| thd10k | slow | 1 | 84.6 | 450615 | 168774 | 84.8 |
+| thd10k | tt | 1 | 84.4 | 454309 | 166661 | 84.5 |
+| thd10k | fast | 1 | 84.1 | 451143 | 165990 | 84.2 |
+| tone120k | tt | 1 | 43.9 | 210741 | 77548 | 44.6 |
+| wake | slow | 1 | 39.6 | 199075 | 71957 | 78.1 |
+| wake | tt | 1 | 38.6 | 204384 | 73582 | 76.8 |
+| tone20k | tt_sample_3 | 2 | 38.2 | 161525 | 57920 | 38.3 |
+| tone20k | slow | 2 | 37.9 | 156569 | 56228 | 37.9 |
+| tone20k | tt_sample_2 | 2 | 37.7 | 161501 | 56459 | 37.8 |
+| tone20k | tt | 2 | 37.3 | 161003 | 56915 | 37.4 |
+| tone20k | fast | 2 | 37.2 | 162005 | 55686 | 37.3 |
+| wake | fast | 1 | 37.1 | 205169 | 70079 | 75.9 |
+| tone120k | slow | 1 | 37.1 | 208739 | 78428 | 73.6 |
+| tone120k | fast | 1 | 36.7 | 209474 | 77672 | 74.8 |
+| tone20k | tt_sample_1 | 2 | 35.7 | 160536 | 58141 | 35.8 |
+| active | tt | 1 | 5.3 | 27427 | 9426 | 47.7 |
+| pd | fast | 1 | 3.3 | 18299 | 5600 | 42.4 |
+| phases | slow | 1 | 1.7 | 34333 | 6014 | 51.1 |
+| phases | tt | 1 | 1.7 | 34599 | 6220 | 50.6 |
+| phases | fast | 1 | 1.6 | 34731 | 6395 | 52.2 |
+| ota_settle | tt | 1 | 0.7 | 21536 | 104 | 0.7 |
+| buffer_kick | fast | 1 | 0.6 | 44780 | 10041 | 0.6 |
+| buffer_kick | slow | 1 | 0.6 | 43464 | 9923 | 0.6 |
 | ota_settle | slow | 1 | 0.5 | 21523 | 124 | 0.5 |
-| ota_settle | fast | 1 | 0.4 | 21547 | 107 | 0.4 |
-| buffer_kick | fast | 1 | 0.4 | 44780 | 10041 | 0.4 |
+| buffer_kick | tt | 1 | 0.5 | 44261 | 9907 | 0.5 |
+| ota_settle | fast | 1 | 0.5 | 21547 | 107 | 0.5 |
 | startup | slow | 1 | 0.2 | 8142 | 92 | 0.2 |
-| startup | fast | 1 | 0.2 | 8110 | 67 | 0.2 |
-| startup | tt | 1 | 0.1 | 8126 | 78 | 0.1 |
-| vcm_z | tt | 1 | 0.1 | 12099 | 514 | 0.1 |
-| faults/ota_cascode_gate_vbn/run |  | 3 | 0.1 | 0 | 0 | 0.1 |
+| startup | fast | 1 | 0.1 | 8110 | 67 | 0.2 |
 | vcm_z | fast | 1 | 0.1 | 12288 | 560 | 0.1 |
+| startup | tt | 1 | 0.1 | 8126 | 78 | 0.1 |
+| faults/ota_cascode_gate_vbn/run |  | 3 | 0.1 | 0 | 0 | 0.0 |
 | vcm_z | slow | 1 | 0.1 | 12040 | 486 | 0.1 |
-| ota_loop | slow_temp_-40 | 1 | 0.0 | 0 | 0 | 0.0 |
-| ota_loop | tt_temp_-40 | 1 | 0.0 | 0 | 0 | 0.0 |
-| ota_loop | tt_temp_85 | 1 | 0.0 | 0 | 0 | 0.0 |
-| ota_loop | tt | 1 | 0.0 | 0 | 0 | 0.0 |
+| vcm_z | tt | 1 | 0.1 | 12099 | 514 | 0.1 |
 | ota_loop | fast_temp_-40 | 1 | 0.0 | 0 | 0 | 0.0 |
-| ota_loop | slow | 1 | 0.0 | 0 | 0 | 0.0 |
-| ota_loop | fast | 1 | 0.0 | 0 | 0 | 0.0 |
+| ota_loop | slow_temp_-40 | 1 | 0.0 | 0 | 0 | 0.0 |
+| ota_loop | tt | 1 | 0.0 | 0 | 0 | 0.0 |
+| ota_loop | tt_temp_85 | 1 | 0.0 | 0 | 0 | 0.0 |
 | ota_loop | slow_temp_85 | 1 | 0.0 | 0 | 0 | 0.0 |
+| ota_loop | tt_temp_-40 | 1 | 0.0 | 0 | 0 | 0.0 |
+| ota_loop | slow | 1 | 0.0 | 0 | 0 | 0.0 |
+| buffer_thd | tt_sample_3 | 1 | 0.0 | 0 | 0 | 0.0 |
+| ota_loop | fast | 1 | 0.0 | 0 | 0 | 0.0 |
 | ota_loop | fast_temp_85 | 1 | 0.0 | 0 | 0 | 0.0 |
 | faults/buffer_miller_cap_small/run |  | 3 | 0.0 | 0 | 0 | 0.0 |
 | buffer_thd | tt_sample_1 | 1 | 0.0 | 0 | 0 | 0.0 |
-| buffer_thd | tt_sample_3 | 1 | 0.0 | 0 | 0 | 0.0 |
 | buffer_thd | tt_sample_2 | 1 | 0.0 | 0 | 0 | 0.0 |
-| buffer_loop | slow | 1 | 0.0 | 0 | 0 | 0.0 |
-| noise | slow | 3 | 0.0 | 0 | 0 | 0.0 |
-| buffer_loop | fast | 1 | 0.0 | 0 | 0 | 0.0 |
 | buffer_loop | tt | 1 | 0.0 | 0 | 0 | 0.0 |
-| noise | fast | 3 | 0.0 | 0 | 0 | 0.0 |
-| noise | tt | 3 | 0.0 | 0 | 0 | 0.0 |
+| buffer_loop | slow | 1 | 0.0 | 0 | 0 | 0.0 |
+| buffer_loop | fast | 1 | 0.0 | 0 | 0 | 0.0 |
+| noise | tt | 3 | 0.0 | 0 | 0 | 0.1 |
+| noise | slow | 3 | 0.0 | 0 | 0 | 0.1 |
+| noise | fast | 3 | 0.0 | 0 | 0 | 0.1 |
 
-total CPU 732.1 min in 68 ngspice runs at 52 points; wall 122.3 min from the first to the last file of build/signoff/khulp
+total CPU 728.1 min in 68 ngspice runs at 52 points; wall 85.8 min from the first to the last file of build/signoff/khulp
 
-The decks hold 3864 us of whole-filter transient. This run took 12.2 to
-12.8 s of CPU a microsecond on thd10k with every core busy, against 10.7
-to 11.2 s in the run of 26 Dec 19:37 UTC (commit 6f0b98d, 109.5 min,
-643.5 CPU-minutes) and 14.7 to 15.1 s that afternoon (commit e3dd155,
-142 min): the machine's speed varies by about a third. The single nmos
-right-plate switches and resized drivers of commit ffa7413 added 0.5 to
-1.9% accepted time points on the whole-filter decks against the run of
-6f0b98d (thd10k at tt 454,309 against 448,206), and the CPU per accepted
-point rose by 14% with six devices fewer, which points to the machine's
-speed for the rest.
-signoff starts the benches in the order in which the rows name them, so
-the wake runs at slow and fast started only when cores came free 75 min
-into the run, and ended at 121 and 122 min, while the total CPU over 8
-cores is 92 min. The cheaper setting xtrtol 21 still stalls a
-whole-filter deck (tone120k at tt, KHULP Design Notes, section 6.3), so the
-settings stay. The run is listed as open in `signoff/pending` against the
-60 min budget; it is over the 90 min that a submission may take and, that
-night, over CI's 120 min limit.
+The decks hold 3864 us of whole-filter transient. At xtrtol 21 the
+tone20k runs took 156,569 to 162,005 accepted time points and the wake
+runs 199,075 to 205,169, 31% fewer than in the run of commit ffa7413
+(27 Dec 01:24 UTC, 122.4 min), and every other deck took the same points
+as that run, to the last one. signoff was given two runs more than the
+cores (`.ci/run`), so the three thd10k runs, the six tone20k runs and the
+tone120k run at tt started together, and the tone120k runs at slow and
+fast and the three wake runs started 36 to 39 min in, when the tone20k
+runs ended, where in the run of ffa7413 the wake runs at slow and fast
+waited for the tone120k runs until 75 min. The three thd10k runs, which
+stay at 367 us and the configuration's settings for their THD (KHULP
+Design Notes, section 6.9), now end the run, at 84 to 85 min. The run is
+listed as open in `signoff/pending` against the 60 min budget; it is
+inside the 90 min that a submission may take.
 
 ## 5. Layout of the repository
 
