@@ -1068,16 +1068,18 @@ order in which the rows name them, began the wake runs at ``slow`` and
 runs ended, while the three 10 kHz runs held their cores throughout.
 ``.ci/run`` now gives signoff two runs more than the machine's cores
 (``-j 10`` on 8), so that the wake and 120 kHz runs start together once
-the 20 kHz runs end; a processor-sharing estimate of the run from the
-CPU minutes above put the end at 86 min against 94 min with one run a
-core.
+the 20 kHz runs end; a processor-sharing estimate from the analysis
+times of the run of ffa7413 (76 min a thd10k run, 34 min a tone120k run),
+with the tone20k and wake runs taken 30% shorter (28 and 33 min), put the
+end at 86 min against 94 min with one run a core.
 
 The clean-clone ``.ci/run`` of commit 39c90cb (27 Dec, 08:44 to 10:10 UTC,
 empty HOME) passed every row but ``output_offset_mismatch`` and every
 planted fault, and took 85.9 min (5155 s) against 122.4 min for commit
 ffa7413. Its tone20k and wake runs read the figures and time points of
-the scratch runs above, and every other deck the figures and time points
-of the run of ffa7413. The three thd10k runs ended the run, at 84 to
+the scratch runs above; every other deck took the time points of the run
+of ffa7413, and the thd10k, tone120k, active, pd, noise and phases figures
+read there are that run's. The three thd10k runs ended the run, at 84 to
 85 min. ngspice's printed analysis time, which ``make cost`` sums, is
 elapsed time and counts the waits for a core: in the scratch runs ``ps``
 read about 33 CPU-minutes for a tone20k run whose analysis time printed
