@@ -97,6 +97,8 @@ lines for the output buffer).
   59.6 deg, so the tail is 13 uA.
 * A longer top mirror for less flicker noise cut the phase margin to
   58.6 deg and was not kept. The sinks were lengthened to 6 um instead.
+* The pair was widened to 400/1.2 um and the sinks lengthened to 12 um
+  for a smaller input offset (section 6.10).
 
 2.2 Bias, analog ground and buffers
 -----------------------------------
@@ -1084,3 +1086,107 @@ read there are that run's. The three thd10k runs ended the run, at 84 to
 elapsed time and counts the waits for a core: in the scratch runs ``ps``
 read about 33 CPU-minutes for a tone20k run whose analysis time printed
 54 min, twelve runs on 8 cores. The 60 min budget is not met.
+
+6.10 Smaller amplifier offsets, second attempt
+----------------------------------------------
+Each amplifier's input offset was split by device in a DC operating point
+of the amplifier alone as a unity follower (the cells of commit 4a108b4,
+``tt``, an ideal 10 uA bias, 27 Dec, not kept). 1 mV in series with one
+gate at a time gives that device's sensitivity, and the kit's mismatch
+parameters give each device a threshold spread of 4.5 mV um (pmos) or
+7 mV um (nmos) over the square root of its gate area. Their product is
+the device's share of the input offset, one sigma. Every device not
+listed shares less than 0.01 mV.
+
+========================= ============ =========== ============ ==========
+Devices                   Size (um)    Sensitivity Spread (mV)  Share (mV)
+========================= ============ =========== ============ ==========
+OTA pair xp1, xp2         200/1.2      1.00        0.29         0.29
+OTA sinks xn1, xn2        192/6        1.38        0.21         0.28
+OTA mirror xp5, xp6       36/1.2       0.60        0.69         0.41
+Buffer nmos pair          24/4         0.54        0.71         0.39
+Buffer pmos pair          40/3         0.46        0.41         0.19
+Buffer folding mirrors    16/3 (four)  0.31        0.65         0.20
+Buffer summing mirror     24/10        0.56        0.45         0.25
+========================= ============ =========== ============ ==========
+
+Both devices of each pair count, so the OTA's input offset spreads by
+0.82 mV and the buffer's by 0.81 mV. The ladder's DC charge balance
+(branches of 1, 1 and 1 units on integrator 1, 2 and 1 on integrator 2,
+2 and 1 on integrator 3) puts the output offset at 3 Vos1 + 1.5 Vos2 +
+1.5 Vos3 plus the buffer's offset, where Vos is a virtual ground against
+vcm. With these spreads the output offset would spread by about 3.1 mV,
+an estimate.
+
+The OTA pair is now 400/1.2 um and its sinks 192/12 um, with their bias
+diode ``xnb`` at 30/12 um for the same current density. The buffer's pairs
+are 34/5.6 um (nmos) and 56/4.2 um (pmos), twice the area at the same
+aspect. The pair carries the same current deeper in weak inversion (153 uS
+from 136 uS at ``tt``), and the sinks' Vds stays 95 mV above their
+saturation voltage (81 mV before). The wider pair adds transconductance
+and drain capacitance at the folding nodes, which costs 1.3 deg of phase
+margin at ``fast``, -40 C. The OTA's shares become 0.21 (pair), 0.14
+(sinks) and 0.37 mV (mirror, whose sensitivity falls to 0.54 with the
+pair's transconductance), 0.63 mV in all, and the buffer's 0.69 mV, which
+puts the output offset's spread at about 2.4 mV (estimate). The mirror
+keeps its size: its gates set the pole at ``nl`` and with it the phase
+margin at ``fast``, -40 C (KHULP OTA Notes, section 2.4), and a longer
+mirror needs more headroom than the top of the output swing leaves. At a
+normal spread of 2.4 mV about one macro in ten would read more than 4 mV
+(estimate). Offset cancellation in the integrators would be the next step,
+and it is not done.
+
+Each sample's draw of every device can be printed from its deck
+(``print @n.xdut.xladder.xota1.xp1.nsg13_hv_pmos[delvto]`` after ``op``),
+and the node means of v1, v2, v3 and vout over the judged windows of
+``tone20k`` give each integrator's Vos through the same balance. Less the
+means at ``tt`` (CI run of commit 39c90cb), they agree with the follower
+estimate from the draws within 0.4 mV for every amplifier and sample but
+two, OTA 3 of sample 3 (+0.75 mV against -0.08 mV) and OTA 2 of sample 3
+(+0.07 against -0.36 mV). The cause was not found. DC-input runs of that
+commit (vin at vdd/2, 240 us, one thread each, 27 Dec, with vcm from the
+mean of the tone runs) read vout - (2 vcm - vin) at +3.83 mV on sample 1
+and +0.21 mV on sample 3 at the end, within 0.12 mV over each 20 us from
+140 us on, against +4.01 and +0.31 mV in the ``tone20k`` windows.
+
+The new sizes read as follows (``signoff sim``, committed settings, one
+thread a run, 27 Dec) against the CI run of commit 39c90cb. Block rows are
+given at ``tt``, ``slow`` and ``fast``.
+
+=================================== ========================== ==========================
+Figure                              Before                     New sizes
+=================================== ========================== ==========================
+Output offset, tone20k (mV)         -0.17 / -0.13 / +0.89      -0.34 / -0.26 / +0.33
+Output offset, samples 1 to 3 (mV)  +4.01 / -1.01 / +0.31      +3.64 / -0.15 / +0.38
+Gain, 20 kHz (dB)                   -1.188 / -1.189 / -1.194   -1.190 / -1.188 / -1.199
+Gain, 20 kHz, samples (dB)          -1.200 to -1.169           -1.202 to -1.171
+Model against transistors (dB)      0.008 / 0.008 / 0.011      0.013 / 0.010 / 0.020
+OTA phase margin (deg)              68.5 / 68.9 / 68.1         67.4 / 67.5 / 67.0
+OTA margin at -40 and 85 C (deg)    64.85 worst                63.54 worst
+OTA DC loop gain (dB)               82.1 / 80.6 / 78.4         86.8 / 85.0 / 83.3
+OTA settling to 0.01% (ns)          145.5 / 144.8 / 142.2      149.1 / 146.4 / 147.2
+Buffer phase margin (deg)           74.5 / 78.9 / 68.3         71.3 / 74.0 / 64.3
+Buffer THD at the hold (dBc)        -87.7 / -88.4 / -92.9      -87.5 / -87.8 / -93.5
+Follower THD, samples (dBc)         -83.1 worst                -80.3 worst
+Dynamic range (dB)                  74.49 / 75.66 / 73.58      74.67 / 75.77 / 73.79
+vcm recovery (ns)                   70.5 / 61.7 / 76.1         70.5 / 59.2 / 77.8
+Wake ready, margin, tt (us)         200.6, 53.02               200.6, 53.02
+=================================== ========================== ==========================
+
+``output_offset_mismatch`` is met, with 0.36 mV to spare on sample 1.
+The planted OTA fault, redrawn on the new netlist, still fails
+``ota_gain`` (49.8 dB worst). ``make crossings`` was run again for
+``ota_loop``, ``buffer_loop``, ``buffer_kick``, ``vcm_z`` and
+``startup``; every row held, the OTA's margin worst at ``ff_cold_high``
+(63.54 deg) and the buffer's at ``ff_hot_low`` (65.11 deg). The
+``phases`` and ``active`` crossings hold no changed cell and were not
+run again.
+
+The pairs of section 6.9 belong to a netlist, so they were run again on
+this one at xtrtol 7 against the decks' xtrtol 21 (``tone20k`` at ``tt``
+and samples 1 and 2, ``wake`` at ``tt``). The gains moved by 0.0016 to
+0.0022 dB, the offsets by 0.026 to 0.037 mV, the LDI and model errors
+by at most 0.0023 dB, and the ready time and margin not at all
+(200.6 us, 53.02 us), inside the bounds of that section. The ``tone20k``
+runs took 156,793 to 162,048 accepted points at xtrtol 21 and 233,829 to
+236,350 at 7, ``wake`` 204,528 and 297,128.

@@ -1,7 +1,8 @@
 # ============================================================================
 # cost.py  simulation cost of a sign-off run, by bench and corner
 # ============================================================================
-"""Reads the ngspice logs of a run folder and prints CPU time and time points:
+"""Reads the ngspice logs of a run folder and prints analysis time and time
+points:
 
     python3 -m khulp.cost build/signoff/khulp
 """
@@ -11,10 +12,13 @@ import re
 import sys
 from pathlib import Path
 
-# ngspice rusage lines, cumulative within one ngspice run
-USAGE = {"cpu_s":    re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", re.M),
-         "accepted": re.compile(r"^Accepted timepoints = (\d+)", re.M),
-         "rejected": re.compile(r"^Rejected timepoints = (\d+)", re.M)}
+# ngspice rusage lines, cumulative within one ngspice run. ngspice's "Total
+# analysis time" is elapsed time: a run pinned to a core beside a busy loop
+# printed 21.5 s for 10.8 s of CPU (27 Dec), so it counts any time spent
+# waiting for a core.
+USAGE = {"analysis_s": re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", re.M),
+         "accepted":   re.compile(r"^Accepted timepoints = (\d+)", re.M),
+         "rejected":   re.compile(r"^Rejected timepoints = (\d+)", re.M)}
 CIRCUIT = re.compile(r"^Circuit: ", re.M)
 
 
@@ -36,7 +40,7 @@ def group_of(run, path):
 
 
 def collect(run):
-    """CPU, points and file-time span of each group; logs that lack rusage."""
+    """Analysis time, points and file-time span of each group; logs that lack rusage."""
     groups, missing = {}, []
     for log in sorted(run.rglob("*.log")):
         text = log.read_text(errors="replace")
@@ -46,7 +50,7 @@ def collect(run):
         if usage is None:
             missing.append(log)
             continue
-        group = groups.setdefault(group_of(run, log), {"cpu_s": 0.0, "accepted": 0,
+        group = groups.setdefault(group_of(run, log), {"analysis_s": 0.0, "accepted": 0,
                                                        "rejected": 0, "runs": 0})
         for key in USAGE:
             group[key] += usage[key]
@@ -58,20 +62,22 @@ def collect(run):
 
 
 def table(run, groups):
-    lines = ["| Bench | Point | ngspice runs | CPU min | Accepted | Rejected | Wall min |",
+    lines = ["| Bench | Point | ngspice runs | Analysis min | Accepted | Rejected | Wall min |",
              "|---|---|---|---|---|---|---|"]
-    for name in sorted(groups, key=lambda item: -groups[item]["cpu_s"]):
+    for name in sorted(groups, key=lambda item: -groups[item]["analysis_s"]):
         group = groups[name]
         parts = name.split("/")
         bench, point = (parts[1], "/".join(parts[2:])) if parts[0] == "spec" else (name, "")
-        lines.append(f"| {bench} | {point} | {group['runs']} | {group['cpu_s'] / 60:.1f} | "
+        minutes = group["analysis_s"] / 60
+        lines.append(f"| {bench} | {point} | {group['runs']} | {minutes:.1f} | "
                      f"{int(group['accepted'])} | {int(group['rejected'])} | "
                      f"{group['wall_s'] / 60:.1f} |")
     every = [item.stat().st_mtime for item in run.rglob("*") if item.is_file()]
-    total = sum(group["cpu_s"] for group in groups.values()) / 60
+    total = sum(group["analysis_s"] for group in groups.values()) / 60
     runs = sum(group["runs"] for group in groups.values())
     lines.append("")
-    lines.append(f"total CPU {total:.1f} min in {runs} ngspice runs at {len(groups)} points; wall "
+    lines.append(f"total analysis time {total:.1f} min in {runs} ngspice runs at "
+                 f"{len(groups)} points; wall "
                  f"{(max(every) - min(every)) / 60:.1f} min from the first to the last file "
                  f"of {run}")
     return "\n".join(lines)

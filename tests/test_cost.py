@@ -36,7 +36,7 @@ def test_cost_sums_last_usage_of_each_log(tmp_path, capsys):
     printed = capsys.readouterr().out
     assert "| thd10k | tt | 1 | 2.0 | 500 | 4 | 10.0 |" in printed
     assert "| tone20k | slow | 2 | 1.0 | 107 | 8 | 3.3 |" in printed
-    assert "total CPU 3.0 min in 3 ngspice runs at 2 points; wall 10.0 min" in printed
+    assert "total analysis time 3.0 min in 3 ngspice runs at 2 points; wall 10.0 min" in printed
 
 
 def test_log_without_rusage_fails(tmp_path, capsys):
