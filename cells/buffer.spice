@@ -13,12 +13,12 @@ xmtp  tailp ibias vdda  vdda  sg13_hv_pmos w=20u  l=1u   ng=4  $ 20 uA, 2x refer
 xmtn  tailn nbias vss   vss   sg13_hv_nmos w=8u   l=1u   ng=2  $ 20 uA, 2x reference
 
 * nmos input pair, active above about 1.1 V
-xm1   da    inp   tailn vss   sg13_hv_nmos w=34u  l=5.6u ng=4  $ area for 0.7 mV pair offset
-xm2   db    inn   tailn vss   sg13_hv_nmos w=34u  l=5.6u ng=4  $ matched to xm1
+xm1   da    inp   tailn vss   sg13_hv_nmos w=24u  l=4u   ng=4  $ area for 1 mV pair offset
+xm2   db    inn   tailn vss   sg13_hv_nmos w=24u  l=4u   ng=4  $ matched to xm1
 
 * pmos input pair, active below about vdda - 1.3 V
-xm5   dc    inn   tailp tailp sg13_hv_pmos w=56u  l=4.2u ng=4  $ own well cuts body effect near 0.4 V input
-xm6   y     inp   tailp tailp sg13_hv_pmos w=56u  l=4.2u ng=4  $ matched to xm5
+xm5   dc    inn   tailp tailp sg13_hv_pmos w=40u  l=3u   ng=4  $ own well cuts body effect near 0.4 V input
+xm6   y     inp   tailp tailp sg13_hv_pmos w=40u  l=3u   ng=4  $ matched to xm5
 
 * nmos pair currents folded down by mirrors
 xma   da    da    vdda  vdda  sg13_hv_pmos w=16u  l=3u   ng=2  $ low Vsg keeps xm1 saturated at 2.6 V input

@@ -14,19 +14,19 @@ xrp   vbp   ibias vss         rppd  w=0.5u l=25u               $ 13 kohm, sets t
 xpt   tail  vbp   vdda  vdda  sg13_hv_pmos w=52u  l=4u   ng=4   $ 1.3x reference, 13 uA tail
 xpb   vbnc  vbp   vdda  vdda  sg13_hv_pmos w=8u   l=4u   ng=1   $ 0.2x reference, 2 uA into the nmos bias leg
 xrn   vbnc  vbn   vss         rppd  w=0.5u l=250u              $ 127 kohm, sets the sinks at 0.20 to 0.24 V Vds over corners
-xnb   vbn   vbn   vss   vss   sg13_hv_nmos w=30u  l=12u  ng=4   $ 1/6.4 of a sink, same current density
+xnb   vbn   vbn   vss   vss   sg13_hv_nmos w=30u  l=6u   ng=4   $ 1/6.4 of a sink, same current density
 
 * ----------------------------------------------------------------------------
 * Input pair
 * ----------------------------------------------------------------------------
-xp1   f1    inp   tail  vdda  sg13_hv_pmos w=400u l=1.2u ng=40  $ weak inversion for 153 uS, 480 um2 for offset and flicker
-xp2   f2    inn   tail  vdda  sg13_hv_pmos w=400u l=1.2u ng=40  $ matches xp1
+xp1   f1    inp   tail  vdda  sg13_hv_pmos w=200u l=1.2u ng=20  $ weak inversion for 136 uS, 240 um2 for flicker
+xp2   f2    inn   tail  vdda  sg13_hv_pmos w=200u l=1.2u ng=20  $ matches xp1
 
 * ----------------------------------------------------------------------------
 * Folded cascode
 * ----------------------------------------------------------------------------
-xn1   f1    vbn   vss   vss   sg13_hv_nmos w=192u l=12u  ng=16  $ 12.8 uA sink, 6.3 uA left for the cascode, long for offset and flicker
-xn2   f2    vbn   vss   vss   sg13_hv_nmos w=192u l=12u  ng=16  $ matches xn1
+xn1   f1    vbn   vss   vss   sg13_hv_nmos w=192u l=6u   ng=16  $ 12.8 uA sink, 6.3 uA left for the cascode, long for flicker
+xn2   f2    vbn   vss   vss   sg13_hv_nmos w=192u l=6u   ng=16  $ matches xn1
 xn3   nl    vbnc  f1    vss   sg13_hv_nmos w=48u  l=1.2u ng=4   $ wide for 0.14 V Vdsat at 0.4 V output, l for gds at 2.4 V Vds
 xn4   c2    vbnc  f2    vss   sg13_hv_nmos w=48u  l=1.2u ng=4   $ matches xn3
 * The hv NMOS cascode loses most of its output resistance to impact
