@@ -97,8 +97,9 @@ lines for the output buffer).
   59.6 deg, so the tail is 13 uA.
 * A longer top mirror for less flicker noise cut the phase margin to
   58.6 deg and was not kept. The sinks were lengthened to 6 um instead.
-* The pair was widened to 400/1.2 um and the sinks lengthened to 12 um
-  for a smaller input offset (section 6.10).
+* A 400/1.2 um pair with 12 um sinks cut the input offset's spread from
+  0.82 to 0.63 mV but was taken back with the buffers' larger pairs,
+  because the 120 kHz response at fast moved (section 6.10).
 
 2.2 Bias, analog ground and buffers
 -----------------------------------
@@ -1087,8 +1088,8 @@ elapsed time and counts the waits for a core: in the scratch runs ``ps``
 read about 33 CPU-minutes for a tone20k run whose analysis time printed
 54 min, twelve runs on 8 cores. The 60 min budget is not met.
 
-6.10 Smaller amplifier offsets, second attempt
-----------------------------------------------
+6.10 Larger amplifier pairs, second attempt, taken back
+-------------------------------------------------------
 Each amplifier's input offset was split by device in a DC operating point
 of the amplifier alone as a unity follower (the cells of commit 4a108b4,
 ``tt``, an ideal 10 uA bias, 27 Dec, not kept). 1 mV in series with one
@@ -1118,23 +1119,24 @@ Both devices of each pair count, so the OTA's input offset spreads by
 vcm. With these spreads the output offset would spread by about 3.1 mV,
 an estimate.
 
-The OTA pair is now 400/1.2 um and its sinks 192/12 um, with their bias
-diode ``xnb`` at 30/12 um for the same current density. The buffer's pairs
-are 34/5.6 um (nmos) and 56/4.2 um (pmos), twice the area at the same
-aspect. The pair carries the same current deeper in weak inversion (153 uS
-from 136 uS at ``tt``), and the sinks' Vds stays 95 mV above their
-saturation voltage (81 mV before). The wider pair adds transconductance
-and drain capacitance at the folding nodes, which costs 1.3 deg of phase
-margin at ``fast``, -40 C. The OTA's shares become 0.21 (pair), 0.14
-(sinks) and 0.37 mV (mirror, whose sensitivity falls to 0.54 with the
-pair's transconductance), 0.63 mV in all, and the buffer's 0.69 mV, which
-puts the output offset's spread at about 2.4 mV (estimate). The mirror
-keeps its size: its gates set the pole at ``nl`` and with it the phase
-margin at ``fast``, -40 C (KHULP OTA Notes, section 2.4), and a longer
-mirror needs more headroom than the top of the output swing leaves. At a
-normal spread of 2.4 mV about one macro in ten would read more than 4 mV
-(estimate). Offset cancellation in the integrators would be the next step,
-and it is not done.
+The attempt made the OTA pair 400/1.2 um and its sinks 192/12 um, with
+their bias diode ``xnb`` at 30/12 um for the same current density, and the
+buffers' pairs 34/5.6 um (nmos) and 56/4.2 um (pmos), twice the area at
+the same aspect. The pair carried the same current deeper in weak
+inversion (153 uS from 136 uS at ``tt``), and the sinks' Vds stayed 95 mV
+above their saturation voltage (81 mV before). The wider pair adds
+transconductance, and drain capacitance at the folding nodes, which cost
+1.3 deg of phase margin at ``fast``, -40 C. The OTA's shares became 0.21
+(pair), 0.14 (sinks) and 0.37 mV (mirror, whose sensitivity falls to 0.54
+with the pair's transconductance), 0.63 mV in all, and the buffer's
+0.69 mV, which puts the output offset's spread at about 2.4 mV
+(estimate). The
+mirror kept its size: its gates set the pole at ``nl`` and with it the
+phase margin at ``fast``, -40 C (KHULP OTA Notes, section 2.4), and a
+longer mirror needs more headroom than the top of the output swing leaves.
+At a normal spread of 2.4 mV about one macro in ten would read more than
+4 mV (estimate), and about one in five at 3.1 mV. Offset cancellation in the
+integrators would be the step after, and it is not done.
 
 Each sample's draw of every device can be printed from its deck
 (``print @n.xdut.xladder.xota1.xp1.nsg13_hv_pmos[delvto]`` after ``op``),
@@ -1149,8 +1151,9 @@ mean of the tone runs) read vout - (2 vcm - vin) at +3.83 mV on sample 1
 and +0.21 mV on sample 3 at the end, within 0.12 mV over each 20 us from
 140 us on, against +4.01 and +0.31 mV in the ``tone20k`` windows.
 
-The new sizes read as follows (``signoff sim``, committed settings, one
-thread a run, 27 Dec) against the CI run of commit 39c90cb. Block rows are
+The larger pairs read as follows (``signoff sim``, committed settings, one
+thread a run, 27 Dec, and the CI run of commit c04c09d below, which read
+the same figures) against the CI run of commit 39c90cb. Block rows are
 given at ``tt``, ``slow`` and ``fast``.
 
 =================================== ========================== ==========================
@@ -1170,23 +1173,51 @@ Buffer THD at the hold (dBc)        -87.7 / -88.4 / -92.9      -87.5 / -87.8 / -
 Follower THD, samples (dBc)         -83.1 worst                -80.3 worst
 Dynamic range (dB)                  74.49 / 75.66 / 73.58      74.67 / 75.77 / 73.79
 vcm recovery (ns)                   70.5 / 61.7 / 76.1         70.5 / 59.2 / 77.8
-Wake ready, margin, tt (us)         200.6, 53.02               200.6, 53.02
+Wake ready, margin (us)             200.6, 53.02 every corner  200.6, 53.02 every corner
 =================================== ========================== ==========================
 
-``output_offset_mismatch`` is met, with 0.36 mV to spare on sample 1.
-The planted OTA fault, redrawn on the new netlist, still fails
-``ota_gain`` (49.8 dB worst). ``make crossings`` was run again for
-``ota_loop``, ``buffer_loop``, ``buffer_kick``, ``vcm_z`` and
-``startup``; every row held, the OTA's margin worst at ``ff_cold_high``
+``output_offset_mismatch`` was met, with 0.36 mV to spare on sample 1.
+The planted OTA fault, redrawn on the new netlist, still failed
+``ota_gain`` (49.8 dB worst). The crossings of ``make crossings`` were
+run again for ``ota_loop``, ``buffer_loop``, ``buffer_kick``, ``vcm_z``
+and ``startup``, with its command for each. Every row held, the OTA's margin worst at ``ff_cold_high``
 (63.54 deg) and the buffer's at ``ff_hot_low`` (65.11 deg). The
-``phases`` and ``active`` crossings hold no changed cell and were not
-run again.
+``phases`` crossings hold no changed cell and the ``active`` crossings
+were not run again.
 
 The pairs of section 6.9 belong to a netlist, so they were run again on
-this one at xtrtol 7 against the decks' xtrtol 21 (``tone20k`` at ``tt``
+the new one at xtrtol 7 against the decks' xtrtol 21 (``tone20k`` at ``tt``
 and samples 1 and 2, ``wake`` at ``tt``). The gains moved by 0.0016 to
 0.0022 dB, the offsets by 0.026 to 0.037 mV, the LDI and model errors
 by at most 0.0023 dB, and the ready time and margin not at all
 (200.6 us, 53.02 us), inside the bounds of that section. The ``tone20k``
 runs took 156,793 to 162,048 accepted points at xtrtol 21 and 233,829 to
 236,350 at 7, ``wake`` 204,528 and 297,128.
+
+The clean-clone ``.ci/run`` of commit c04c09d (27 Dec, 13:27 to 14:50
+UTC, empty HOME) took 80.9 min (4856 s) and exited 1. The sign-off itself
+took 4815 s and 35,393 s of user and 249 s of system CPU (594
+CPU-minutes, from bash's ``time`` around it). The array signed off, every
+planted fault passed, and the macro read SIGNOFF FAIL on one spec item:
+``ldi_120k`` at ``fast`` read 0.373 dB against at most 0.3 (0.159 dB
+before). The 120 kHz attenuation read 52.87, 52.75 and 53.17 dB at
+``tt``, ``slow`` and ``fast`` (52.80, 52.80 and 52.96 before), and the
+10 kHz THD at vout at the hold -78.24, -69.13 and -76.32 dBc (-76.28,
+-67.79 and -78.69 before). Every other row held. At ``fast`` the node
+samples of the 120 kHz deck over its judged windows put the change at
+integrator 3: v1 and v2 moved by -0.006 and -0.012 dB against the CI run
+of commit 39c90cb, but v3 by -0.233 dB and vout at the hold by -0.214 dB.
+v3 drives the output buffer, whose input pairs had doubled, and the
+sampling branches of integrators 2 and 3. The cause was not traced
+further. The sizes were taken back (commit 10312f0), so
+``output_offset_mismatch`` is open again, and a next attempt would keep
+the buffer as built and run ``tone120k`` at ``fast`` first.
+
+The clean-clone ``.ci/run`` of commit 10312f0, with the landed sizes
+(27 Dec, 14:51 to 15:47 UTC, empty HOME), exited 0 in 56.0 min (3362 s),
+with the sign-off at 3330 s and 24,506 s of user and 168 s of system CPU
+(411 CPU-minutes). It passed every row but ``output_offset_mismatch`` and
+every planted fault, and every figure and every deck's time points were
+those of the CI run of commit 39c90cb, which took 85.9 min. The machine
+ran the same work about a third faster, so the minutes of one run do not
+show the budget, and the 330 CPU-minutes are not met.

@@ -288,7 +288,9 @@ following table.
        sections 6.7 and 6.8): -0.15, -0.10 and +0.92 mV at ``tt``,
        ``slow`` and ``fast`` against +2.66, +1.28 and +5.79 mV before;
        mismatch sample 1 reads +4.03 mV and the row over the samples is
-       listed open.
+       listed open. Larger amplifier pairs met it (+3.64 mV, CI run of
+       commit c04c09d) but missed ``ldi_120k`` at ``fast`` and were taken
+       back (section 6.10).
    * - 26
      - The decks' lengths came from start-up transients, not from the
        solver: the 10, 20 and 120 kHz decks waited 250 to 280 us after the

@@ -254,52 +254,21 @@ The settling time grows as the mirror pole moves up. The 48/1.2 um and
 stays 56 ns inside the 200 ns row. The loss of dynamic range comes from
 the flicker noise of the smaller mirror gates.
 
-2.5 Input offset
-----------------
+2.5 Input offset, taken back
+----------------------------
 On mismatch sample 1 the input offsets of the three OTAs and of the
 output buffer put the macro's output offset at +4.01 mV, over its 4 mV
 row. A unity follower at ``tt`` split the OTA's spread of 0.82 mV into
 0.29 mV from the pair, 0.28 mV from the sinks, whose transconductance is
-1.38 times the pair's, and 0.41 mV from the mirror. The pair is now
-400/1.2 um and the sinks 192/12 um (``xnb`` 30/12 um), which gives
-0.63 mV. The mirror keeps its 36/1.2 um for the margin of section 2.4.
-KHULP Design Notes, section 6.10, gives the split and the filter's
-figures. The ``ota_loop`` figures of the new sizes (``signoff sim
-signoff/khulp.toml ota_loop``, 27 Dec) are listed in the following
-table. Each margin is the worse of the integrating and reset
-configurations, and each gain the lowest over vcm and vcm +- 1.05 V.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 30 14 14 14
-
-   * - Figure
-     - tt
-     - slow
-     - fast
-   * - Loop gain (dB)
-     - 86.8
-     - 85.0
-     - 83.3
-   * - Phase margin (deg)
-     - 67.4
-     - 67.5
-     - 67.0
-   * - Phase margin at -40 C (deg)
-     - 65.4
-     - 67.5
-     - 63.5
-   * - Unity-gain frequency, integrating (MHz)
-     - 8.49
-     - 9.53
-     - 7.84
-   * - Unity-gain frequency, reset (MHz)
-     - 11.5
-     - 12.8
-     - 10.6
-
-The crossing ``ff_cold_high`` reads 63.5 deg, the lowest of the
-crossings.
+1.38 times the pair's, and 0.41 mV from the mirror. A 400/1.2 um pair with
+192/12 um sinks (``xnb`` 30/12 um) gave 0.63 mV, and with the buffers'
+pairs at twice the area it met the offset row. It read 86.8, 85.0 and
+83.3 dB of loop gain and 67.4, 67.5 and 67.0 deg of margin at ``tt``,
+``slow`` and ``fast`` (63.5 deg at ``fast``, -40 C, and at
+``ff_cold_high``). The filter's 120 kHz response at ``fast`` moved past
+its row, so these sizes were taken back, and the table of section 1
+still holds. KHULP Design Notes, section 6.10, gives the split and the
+runs. The mirror keeps its 36/1.2 um for the margin of section 2.4.
 
 3. Settling
 ===========

@@ -33,15 +33,17 @@ macro is inverting (vout - vcm = -H(z) (vin - vcm)).
 ## 1. Results
 
 The figures below come from one whole `.ci/run` on a fresh clone with an
-empty HOME (commit 39c90cb, 27 Dec 2026, 08:44 to 10:10 UTC, 85.9 min
-(5155 s) on 8 cores, exit 0); nothing else ran on the machine but process
+empty HOME (commit 10312f0, 27 Dec 2026, 14:51 to 15:47 UTC, 56.0 min
+(3362 s) on 8 cores, exit 0); nothing else ran on the machine but process
 listings and log reads. 167 tests passed, the array signed off with
 SIGNOFF PASS, and the macro with SIGNOFF OPEN: 36 of 37 spec items and all
 3 planted faults passed, and the one open item, the output offset over
 the mismatch samples (+4.01 mV on sample 1 against at most 4), is listed
-in `signoff/pending`. The lock comparison was not applicable, because the
-clone had no locked originals beside it. The run is inside the 90 min
-that a submission may take and over the 60 min budget (section 4).
+in `signoff/pending`. Every figure and every deck's time points are those
+of the CI run of commit 39c90cb (27 Dec, 08:44 UTC), which has the same
+netlist and took 85.9 min. The lock comparison was not applicable,
+because the clone had no locked originals beside it. The run is inside
+the 60 min budget this time but over its 330 CPU-minutes (section 4).
 The capacitor array is simulated from its extracted layout in every filter
 bench; every other block is a schematic with estimated wire loads. Every
 tone figure reads vout at the ADC's hold instant, 2 ns before the bottom
@@ -165,87 +167,85 @@ configuration in `signoff/`.
 The whole-filter benches dominate the run. Every deck prints its analysis
 time and time points after each analysis (ngspice `rusage`), and
 `make cost RUN=build/signoff/khulp` gathers them. The table below is that
-of the CI run of section 1 (commit 39c90cb, 27 Dec 2026), with the
+of the CI run of section 1 (commit 10312f0, 27 Dec 2026), with the
 simulator at reltol 1e-4, gear integration and xtrtol 7 from the
 configuration, xtrtol 21 set in the control sections of the tone20k and
 wake decks (KHULP Design Notes, section 6.9), and one thread a run. The
-column headed CPU min is ngspice's analysis time, which counts the time
-that a run waits for a core: this run gave signoff ten runs on 8 cores,
-and in the scratch runs of that section `ps` read about 33 CPU-minutes
-for a tone20k run whose analysis time printed 54 min with twelve runs on
-8 cores.
+column headed Analysis min is ngspice's printed analysis time, which is
+elapsed time and counts the time that a run waits for a core (a run
+pinned to one core beside a busy loop printed 21.5 s for 10.8 s of CPU).
+`.ci/run` prints the CPU of the whole sign-off from bash's `time`: this
+run's took 3330 s and 24,506 s of user and 168 s of system CPU, 411
+CPU-minutes.
 
-| Bench | Point | ngspice runs | CPU min | Accepted | Rejected | Wall min |
+| Bench | Point | ngspice runs | Analysis min | Accepted | Rejected | Wall min |
 |---|---|---|---|---|---|---|
-| thd10k | slow | 1 | 84.6 | 450615 | 168774 | 84.8 |
-| thd10k | tt | 1 | 84.4 | 454309 | 166661 | 84.5 |
-| thd10k | fast | 1 | 84.1 | 451143 | 165990 | 84.2 |
-| tone120k | tt | 1 | 43.9 | 210741 | 77548 | 44.6 |
-| wake | slow | 1 | 39.6 | 199075 | 71957 | 78.1 |
-| wake | tt | 1 | 38.6 | 204384 | 73582 | 76.8 |
-| tone20k | tt_sample_3 | 2 | 38.2 | 161525 | 57920 | 38.3 |
-| tone20k | slow | 2 | 37.9 | 156569 | 56228 | 37.9 |
-| tone20k | tt_sample_2 | 2 | 37.7 | 161501 | 56459 | 37.8 |
-| tone20k | tt | 2 | 37.3 | 161003 | 56915 | 37.4 |
-| tone20k | fast | 2 | 37.2 | 162005 | 55686 | 37.3 |
-| wake | fast | 1 | 37.1 | 205169 | 70079 | 75.9 |
-| tone120k | slow | 1 | 37.1 | 208739 | 78428 | 73.6 |
-| tone120k | fast | 1 | 36.7 | 209474 | 77672 | 74.8 |
-| tone20k | tt_sample_1 | 2 | 35.7 | 160536 | 58141 | 35.8 |
-| active | tt | 1 | 5.3 | 27427 | 9426 | 47.7 |
-| pd | fast | 1 | 3.3 | 18299 | 5600 | 42.4 |
-| phases | slow | 1 | 1.7 | 34333 | 6014 | 51.1 |
-| phases | tt | 1 | 1.7 | 34599 | 6220 | 50.6 |
-| phases | fast | 1 | 1.6 | 34731 | 6395 | 52.2 |
-| ota_settle | tt | 1 | 0.7 | 21536 | 104 | 0.7 |
-| buffer_kick | fast | 1 | 0.6 | 44780 | 10041 | 0.6 |
-| buffer_kick | slow | 1 | 0.6 | 43464 | 9923 | 0.6 |
-| ota_settle | slow | 1 | 0.5 | 21523 | 124 | 0.5 |
-| buffer_kick | tt | 1 | 0.5 | 44261 | 9907 | 0.5 |
-| ota_settle | fast | 1 | 0.5 | 21547 | 107 | 0.5 |
-| startup | slow | 1 | 0.2 | 8142 | 92 | 0.2 |
-| startup | fast | 1 | 0.1 | 8110 | 67 | 0.2 |
-| vcm_z | fast | 1 | 0.1 | 12288 | 560 | 0.1 |
+| thd10k | slow | 1 | 55.0 | 450615 | 168774 | 55.1 |
+| thd10k | tt | 1 | 54.9 | 454309 | 166661 | 55.0 |
+| thd10k | fast | 1 | 54.3 | 451143 | 165990 | 54.4 |
+| tone120k | tt | 1 | 28.8 | 210741 | 77548 | 29.5 |
+| wake | slow | 1 | 26.3 | 199075 | 71957 | 51.3 |
+| wake | tt | 1 | 25.6 | 204384 | 73582 | 50.2 |
+| wake | fast | 1 | 25.4 | 205169 | 70079 | 50.5 |
+| tone120k | slow | 1 | 25.1 | 208739 | 78428 | 49.0 |
+| tone120k | fast | 1 | 24.9 | 209474 | 77672 | 49.3 |
+| tone20k | slow | 2 | 24.4 | 156569 | 56228 | 24.5 |
+| tone20k | fast | 2 | 24.3 | 162005 | 55686 | 24.4 |
+| tone20k | tt_sample_3 | 2 | 24.3 | 161525 | 57920 | 24.4 |
+| tone20k | tt_sample_1 | 2 | 23.8 | 160536 | 58141 | 23.9 |
+| tone20k | tt_sample_2 | 2 | 23.6 | 161501 | 56459 | 23.7 |
+| tone20k | tt | 2 | 23.1 | 161003 | 56915 | 23.2 |
+| active | tt | 1 | 3.5 | 27427 | 9426 | 31.1 |
+| pd | fast | 1 | 2.4 | 18299 | 5600 | 27.6 |
+| phases | tt | 1 | 1.2 | 34599 | 6220 | 33.8 |
+| phases | fast | 1 | 1.1 | 34731 | 6395 | 35.0 |
+| phases | slow | 1 | 1.1 | 34333 | 6014 | 33.9 |
+| buffer_kick | slow | 1 | 0.5 | 43464 | 9923 | 0.5 |
+| buffer_kick | fast | 1 | 0.5 | 44780 | 10041 | 0.5 |
+| buffer_kick | tt | 1 | 0.4 | 44261 | 9907 | 0.4 |
+| ota_settle | slow | 1 | 0.4 | 21523 | 124 | 0.4 |
+| ota_settle | fast | 1 | 0.4 | 21547 | 107 | 0.4 |
+| ota_settle | tt | 1 | 0.4 | 21536 | 104 | 0.4 |
+| startup | slow | 1 | 0.1 | 8142 | 92 | 0.1 |
+| startup | fast | 1 | 0.1 | 8110 | 67 | 0.1 |
 | startup | tt | 1 | 0.1 | 8126 | 78 | 0.1 |
-| faults/ota_cascode_gate_vbn/run |  | 3 | 0.1 | 0 | 0 | 0.0 |
 | vcm_z | slow | 1 | 0.1 | 12040 | 486 | 0.1 |
+| vcm_z | fast | 1 | 0.1 | 12288 | 560 | 0.1 |
 | vcm_z | tt | 1 | 0.1 | 12099 | 514 | 0.1 |
-| ota_loop | fast_temp_-40 | 1 | 0.0 | 0 | 0 | 0.0 |
+| faults/ota_cascode_gate_vbn/run |  | 3 | 0.1 | 0 | 0 | 0.0 |
+| ota_loop | tt | 1 | 0.0 | 0 | 0 | 0.1 |
 | ota_loop | slow_temp_-40 | 1 | 0.0 | 0 | 0 | 0.0 |
-| ota_loop | tt | 1 | 0.0 | 0 | 0 | 0.0 |
-| ota_loop | tt_temp_85 | 1 | 0.0 | 0 | 0 | 0.0 |
 | ota_loop | slow_temp_85 | 1 | 0.0 | 0 | 0 | 0.0 |
+| ota_loop | tt_temp_85 | 1 | 0.0 | 0 | 0 | 0.0 |
 | ota_loop | tt_temp_-40 | 1 | 0.0 | 0 | 0 | 0.0 |
 | ota_loop | slow | 1 | 0.0 | 0 | 0 | 0.0 |
-| buffer_thd | tt_sample_3 | 1 | 0.0 | 0 | 0 | 0.0 |
-| ota_loop | fast | 1 | 0.0 | 0 | 0 | 0.0 |
 | ota_loop | fast_temp_85 | 1 | 0.0 | 0 | 0 | 0.0 |
+| ota_loop | fast | 1 | 0.0 | 0 | 0 | 0.0 |
+| ota_loop | fast_temp_-40 | 1 | 0.0 | 0 | 0 | 0.0 |
 | faults/buffer_miller_cap_small/run |  | 3 | 0.0 | 0 | 0 | 0.0 |
+| buffer_loop | tt | 1 | 0.0 | 0 | 0 | 0.0 |
+| buffer_thd | tt_sample_3 | 1 | 0.0 | 0 | 0 | 0.0 |
 | buffer_thd | tt_sample_1 | 1 | 0.0 | 0 | 0 | 0.0 |
 | buffer_thd | tt_sample_2 | 1 | 0.0 | 0 | 0 | 0.0 |
-| buffer_loop | tt | 1 | 0.0 | 0 | 0 | 0.0 |
 | buffer_loop | slow | 1 | 0.0 | 0 | 0 | 0.0 |
 | buffer_loop | fast | 1 | 0.0 | 0 | 0 | 0.0 |
-| noise | tt | 3 | 0.0 | 0 | 0 | 0.1 |
-| noise | slow | 3 | 0.0 | 0 | 0 | 0.1 |
-| noise | fast | 3 | 0.0 | 0 | 0 | 0.1 |
+| noise | slow | 3 | 0.0 | 0 | 0 | 0.0 |
+| noise | tt | 3 | 0.0 | 0 | 0 | 0.0 |
+| noise | fast | 3 | 0.0 | 0 | 0 | 0.0 |
 
-total CPU 728.1 min in 68 ngspice runs at 52 points; wall 85.8 min from the first to the last file of build/signoff/khulp
+total analysis time 476.8 min in 68 ngspice runs at 52 points; wall 55.9 min from the first to the last file of build/signoff/khulp
 
-The decks hold 3864 us of whole-filter transient. At xtrtol 21 the
-tone20k runs took 156,569 to 162,005 accepted time points and the wake
-runs 199,075 to 205,169, 31% fewer than in the run of commit ffa7413
-(27 Dec 01:24 UTC, 122.4 min), and every other deck took the same points
-as that run, to the last one. signoff was given two runs more than the
-cores (`.ci/run`), so the three thd10k runs, the six tone20k runs and the
-tone120k run at tt started together, and the tone120k runs at slow and
-fast and the three wake runs started 36 to 39 min in, when the tone20k
-runs ended, where in the run of ffa7413 the wake runs at slow and fast
-waited for the tone120k runs until 75 min. The three thd10k runs, which
-stay at 367 us and the configuration's settings for their THD (KHULP
-Design Notes, section 6.9), now end the run, at 84 to 85 min. The run is
-listed as open in `signoff/pending` against the 60 min budget; it is
-inside the 90 min that a submission may take.
+The decks hold 3864 us of whole-filter transient, and every deck took the
+time points of the CI run of commit 39c90cb to the last one. That run
+took 85.9 min, and the CI run of commit c04c09d (larger amplifier pairs,
+taken back, KHULP Design Notes, section 6.10), with the same decks and
+about as many points, 80.9 min and 594 CPU-minutes. The machine ran the
+same work about a third faster in this run, so its 56.0 min does not
+show that the 60 min budget holds; the 330 CPU-minutes are not met in
+either run that measured them. The three thd10k runs, which stay at 367 us and the
+configuration's settings for their THD, end the run (55 min here, 84 to
+85 min in the run of 39c90cb). The budget stays listed as open in
+`signoff/pending`.
 
 ## 5. Layout of the repository
 
